@@ -7,9 +7,9 @@ BENCH ?= rneg
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup build signoff test bench duty-mismatch clean
+.PHONY: all setup build signoff test bench duty-mismatch crossings clean
 
-# the main job: logic views, then the whole sign-off
+# the main job: logic views and the core's layout, then the whole sign-off of both configurations
 all: build signoff
 
 setup: $(VENV)/.done
@@ -19,10 +19,11 @@ $(VENV)/.done: requirements.txt
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 	touch $@
 
-build: setup logic
+build: setup logic layout extract
 
 signoff: build
 	signoff run $(CONFIG)
+	signoff run signoff/hipxo_core.toml
 
 test: setup
 	$(PYTHON) -m pytest -q tests
@@ -38,7 +39,19 @@ duty-mismatch: build
 	signoff sim $(CONFIG) duty --corner $(CORNERS) --samples 20 -j $(JOBS) \
 	  --out build/signoff/duty-mismatch | tee runs/duty-mismatch.log
 
+# the shortest bench of each block once at the corner crossings, and the fast-bias one-shot at
+# its shortest; outside CI, with its log kept in runs/
+CROSSINGS := ss_bcs_cold,ss_bcs_hot,ff_low_hot,ff_wcs_cold,ff_wcs_hot
+crossings: build
+	@mkdir -p runs
+	signoff sim crossings/hipxo_crossings.toml rneg loop wake squarer idle --corner $(CROSSINGS) \
+	  --samples 0 -j $(JOBS) --out build/signoff/crossings | tee runs/crossings.log
+	signoff sim crossings/hipxo_crossings.toml wake --corner ff_hot,tt_bcs_fb,ss_bcs_fb \
+	  --samples 0 -j $(JOBS) --out build/signoff/crossings_fb | tee -a runs/crossings.log
+
 clean:
 	rm -rf build
 
 include mk/logic.mk
+include mk/layout.mk
+include mk/rules.mk

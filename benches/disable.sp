@@ -8,34 +8,23 @@
 .include ../cells/hipxo_cload.sp
 .include ../cells/hipxo_squarer.sp
 .include hipxo_qual_released.sp
-.include crystal.sp
+.include macro_bench.sp
 
-* digital edges and the crystal tolerate reltol 1e-3, and a 1 ns step ceiling
-.options reltol=1e-3
+* trapezoidal integration at a 0.5 ns ceiling moves the crystal's rm by -0.6%, where gear at
+* 1 ns added 13 kohm to it. The edges tolerate reltol 3e-3.
+.options method=trap reltol=3e-3
 
-.param t_fall=1 t_low=1
-
-* macro supply, and a separate one for the bench's driver and loads
-vdd vdd 0 {vdd}
-vbench vbench 0 {vdd}
+.param kick=152 kick_cold=152 t_fall=1 t_low=1
 
 * en falls at t_fall and stays low for t_low
-xendrive en enin vbench 0 sg13g2_buf_2
 venin enin 0 pulse({vdd} 0 {t_fall} 50p 50p {t_low} 1)
-
-xdut vdd 0 en xi xo clk ready hipxo
-xxtal xi xo hipxo_crystal kick=150
-
-* clk and ready loads
-xclkflop clkq clkqn clk 0 vbench vbench 0 sg13g2_dfrbp_1
-xwclk clk 0 cparasitic c=50f
-xreadyload readyb ready vbench 0 sg13g2_inv_1
 
 * the runs with en falling are this deck with t_fall and t_low set, run by the post
 .control
 save v(clk) v(en) v(xdut.clk_raw)
-tran 100p 340n 0 1n
+tran 100p 340n 0 0.5n
 write disable_reference.raw
+rusage time
 .endc
 
 .end

@@ -1,4 +1,4 @@
-* duty: output clock of the released macro, crystal started near its final amplitude
+* duty: output clock of the released macro, crystal started at its settled amplitude
 
 .include ../cells/hipxo.sp
 .include ../cells/hipxo_ctrl.sp
@@ -8,31 +8,27 @@
 .include ../cells/hipxo_cload.sp
 .include ../cells/hipxo_squarer.sp
 .include hipxo_qual_released.sp
-.include crystal.sp
+.include macro_bench.sp
 
-* a 0.1 ns step ceiling holds the numerical frequency error of the crystal near -300 ppm
-* (gear, 200 points a cycle), and the edges tolerate reltol 1e-3
-.options reltol=1e-3
+* trapezoidal integration adds no damping to the crystal, and at a 0.2 ns ceiling reads its
+* frequency about 330 ppm low. gear at 0.1 ns added 16 ohm to rm. reltol 3e-3 and a charge
+* tolerance of 0.1 pc move the duty by 0.05 points against 1e-3 and the default, and take a
+* third of the time.
+.options method=trap reltol=3e-3 chgtol=1e-13
 
-* macro supply, and a separate one for the bench's driver and loads
-vdd vdd 0 {vdd}
-vbench vbench 0 {vdd}
+* kicks that start the crystal at its settled motional current at each corner (tt 2.26 ma,
+* ss_cold 1.52, ss_hot 2.09, ff_cold 2.26, ff_hot 2.96 ma); rneg_large_ohm reads -80 ohm when settled
+.param kick = {vdd < 1.14 ? 141 : (vdd > 1.26 ? 201 : 152)}
+.param kick_cold = {vdd < 1.14 ? 102 : (vdd > 1.26 ? 152 : 152)}
 
-xendrive en enin vbench 0 sg13g2_buf_2
 venin enin 0 {vdd}
 
-xdut vdd 0 en xi xo clk ready hipxo
-xxtal xi xo hipxo_crystal kick=150
-
-* clk and ready loads
-xclkflop clkq clkqn clk 0 vbench vbench 0 sg13g2_dfrbp_1
-xwclk clk 0 cparasitic c=50f
-xreadyload readyb ready vbench 0 sg13g2_inv_1
-
 .control
-save v(clk) v(xi) v(xdut.clk_raw) i(vdd) @n.xdut.xcore.xmh1.nsg13_lv_pmos[ids] @n.xdut.xcore.xmh2.nsg13_lv_pmos[ids] @n.xdut.xcore.xmh3.nsg13_lv_pmos[ids] @n.xdut.xbias.xmp1.nsg13_lv_pmos[ids] @n.xdut.xbias.xmp2.nsg13_lv_pmos[ids]
-tran 100p 4.6u 0 0.1n
+save v(clk) v(xi) v(xxtal.e) i(l.xxtal.lm) i(vdd)
+save @n.xdut.xbias.xmp1.nsg13_lv_pmos[ids] @n.xdut.xbias.xmp2.nsg13_lv_pmos[ids]
+tran 200p 4.3u 0 0.2n
 write duty.raw
+rusage time
 .endc
 
 .end

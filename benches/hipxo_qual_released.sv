@@ -1,4 +1,4 @@
-`timescale 1ns / 1ps
+`timescale 1ns / 100ps
 
 module hipxo_qual_released (
     input  logic clk,
@@ -30,6 +30,6 @@ module hipxo_qual_released (
   always @(posedge rst_n) load_released();
 
   // a reset already released at time zero makes no edge
-  initial #0.001 if (rst_n === 1'b1) load_released();
+  initial #0.1 if (rst_n === 1'b1) load_released();
 
 endmodule

@@ -8,22 +8,14 @@
 .include ../cells/hipxo_cload.sp
 .include ../cells/hipxo_squarer.sp
 .include ../build/hipxo_qual_gates.sp
-.include crystal.sp
+.include macro_bench.sp
 
-* macro supply, and a separate one for the bench's driver and loads
-vdd vdd 0 {vdd}
-vbench vbench 0 {vdd}
+* en low and the crystal at rest: nothing rings, so gear's damping plays no part here. The
+* operating point of the drawn core at ss_cold converges with reltol 1e-3, not 1e-4.
+.options reltol=1e-3
+.param kick=0 kick_cold=0
 
-xendrive en enin vbench 0 sg13g2_buf_2
 venin enin 0 0
-
-xdut vdd 0 en xi xo clk ready hipxo
-xxtal xi xo hipxo_crystal
-
-* clk and ready loads
-xclkflop clkq clkqn clk 0 vbench vbench 0 sg13g2_dfrbp_1
-xwclk clk 0 cparasitic c=50f
-xreadyload readyb ready vbench 0 sg13g2_inv_1
 
 .control
 save i(vdd)
@@ -31,6 +23,7 @@ tran 1n 2u
 meas tran idd_avg avg i(vdd) from=1u to=2u
 let ipd_ua = -idd_avg*1e6
 print ipd_ua
+rusage time
 .endc
 
 .end

@@ -17,7 +17,7 @@ xbias vdd 0 on onb pbias hipxo_bias
 xcore vdd 0 xicore xo pbias on on hipxo_core
 xfast vdd 0 xi xo pbias fb fbb onb hipxo_fastbias
 xcload xi xo 0 hipxo_cload
-xsquarer vdd 0 xi on onb clk_raw hipxo_squarer
+xsquarer vdd 0 xi on onb on clk_raw hipxo_squarer
 xflop q qn clk_raw 0 on vdd 0 sg13g2_dfrbp_1
 xwxi xi 0 cparasitic c=60f
 xwxo xo 0 cparasitic c=60f
@@ -35,6 +35,7 @@ alter vinject acmag=0
 alter iinject acmag=1
 ac dec 100 30meg 1g
 write loop_current.raw v(probe) i(vinject)
+rusage time
 .endc
 
 .end

@@ -7,6 +7,7 @@
 .include ../cells/hipxo_squarer.sp
 
 vdd vdd 0 {vdd}
+vddcore vddcore 0 {vdd}
 von on 0 {vdd}
 vonb onb 0 0
 vfb fb 0 0
@@ -14,10 +15,10 @@ vfbb fbb 0 {vdd}
 
 * crystal network, ac current in place of the motional arm
 xbias vdd 0 on onb pbias hipxo_bias
-xcore vdd 0 xi xo pbias on on hipxo_core
+xcore vddcore 0 xi xo pbias on on hipxo_core
 xfast vdd 0 xi xo pbias fb fbb onb hipxo_fastbias
 xcload xi xo 0 hipxo_cload
-xsquarer vdd 0 xi on onb clk_raw hipxo_squarer
+xsquarer vdd 0 xi on onb on clk_raw hipxo_squarer
 xflop q qn clk_raw 0 on vdd 0 sg13g2_dfrbp_1
 xwxi xi 0 cparasitic c=60f
 xwxo xo 0 cparasitic c=60f
@@ -42,8 +43,11 @@ iout 0 xor dc 0 ac 1
 .control
 op
 print v(xi) v(xo) v(pbias)
+let idd_core_ma = -i(vddcore)*1e3
+print idd_core_ma
 ac lin 41 40meg 60meg
 write rneg.raw v(xi) v(e) i(vsense) v(drive) v(xor)
+rusage time
 .endc
 
 .end

@@ -8,31 +8,22 @@
 .include ../cells/hipxo_cload.sp
 .include ../cells/hipxo_squarer.sp
 .include hipxo_qual_cosim.sp
-.include crystal.sp
+.include macro_bench.sp
 
-* digital edges and the crystal tolerate reltol 1e-3, and a 1 ns step ceiling
-.options reltol=1e-3
+* trapezoidal integration at a 0.5 ns ceiling moves the crystal's rm by -0.6%, where gear at
+* 1 ns added 13 kohm to it. The edges tolerate reltol 3e-3.
+.options method=trap reltol=3e-3
 
-* macro supply, and a separate one for the bench's driver and loads
-vdd vdd 0 {vdd}
-vbench vbench 0 {vdd}
+.param kick=152 kick_cold=152
 
 * en rises at 100 ns, once the crystal has been set ringing
-xendrive en enin vbench 0 sg13g2_buf_2
 venin enin 0 pwl(0 0 100n 0 100.1n {vdd})
-
-xdut vdd 0 en xi xo clk ready hipxo
-xxtal xi xo hipxo_crystal kick=150
-
-* clk and ready loads
-xclkflop clkq clkqn clk 0 vbench vbench 0 sg13g2_dfrbp_1
-xwclk clk 0 cparasitic c=50f
-xreadyload readyb ready vbench 0 sg13g2_inv_1
 
 .control
 save v(clk) v(xi) v(xdut.clk_raw) v(en)
-tran 100p 23u 0 1n
+tran 100p 23u 0 0.5n
 write run.raw
+rusage time
 .endc
 
 .end

@@ -8,31 +8,22 @@
 .include ../cells/hipxo_cload.sp
 .include ../cells/hipxo_squarer.sp
 .include hipxo_qual_cosim.sp
-.include crystal.sp
+.include macro_bench.sp
+
+* trapezoidal integration at a 0.5 ns ceiling, as the other crystal transients
+.options method=trap reltol=3e-3
 
 * the final bias is an operating point of this deck with enable_at_start=1, run by the post
-.param enable_at_start=0
-
-* macro supply, and a separate one for the bench's driver and loads
-vdd vdd 0 {vdd}
-vbench vbench 0 {vdd}
+.param kick=0 kick_cold=0 enable_at_start=0
 
 * en rises at 100 ns
-xendrive en enin vbench 0 sg13g2_buf_2
 venin enin 0 pwl(0 {enable_at_start*vdd} 100n {enable_at_start*vdd} 100.1n {vdd})
-
-xdut vdd 0 en xi xo clk ready hipxo
-xxtal xi xo hipxo_crystal
-
-* clk and ready loads
-xclkflop clkq clkqn clk 0 vbench vbench 0 sg13g2_dfrbp_1
-xwclk clk 0 cparasitic c=50f
-xreadyload readyb ready vbench 0 sg13g2_inv_1
 
 .control
 save v(xi) v(en) v(xdut.fb) v(xdut.on) @n.xdut.xbias.xmp2.nsg13_lv_pmos[ids]
-tran 1n 3.1u
+tran 1n 3.1u 0 0.5n
 write wake.raw
+rusage time
 .endc
 
 .end

@@ -5,7 +5,7 @@ xbias vdd vss on onb pbias hipxo_bias
 xcore vdd vss xi xo pbias on on3 hipxo_core
 xfast vdd vss xi xo pbias fb fbb onb hipxo_fastbias
 xcload xi xo vss hipxo_cload
-xsquarer vdd vss xi on onb clk_raw hipxo_squarer
+xsquarer vdd vss xi on onb on3 clk_raw hipxo_squarer
 
 * logic, reset by on
 xqual clk_raw run on release vdd vss hipxo_qual

@@ -11,11 +11,9 @@ xmtp pbiasf fbb pbias vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.
 xmtn pbiasf fb pbias vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ transmission gate
 xmpu pbiasf fb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ replica off outside fb
 
-* pin switches
-xmsip xi fbb vm vdd sg13_lv_pmos w=20u l=0.13u ng=2 as=6.8p ad=6.8p ps=41.4u pd=41.4u $ 100 ohm against 36 pf
-xmsin xi fb vm vss sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u $ with the pmos, flat over vm
-xmsop xo fbb vm vdd sg13_lv_pmos w=20u l=0.13u ng=2 as=6.8p ad=6.8p ps=41.4u pd=41.4u $ as xi
-xmson xo fb vm vss sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u $ as xi
+* pin switches, nmos alone since a pmos is nearly off at vm
+xmsin xi fb vm vss sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u $ 164 ohm at tt, 523 ohm at ss_cold, against 24 pf
+xmson xo fb vm vss sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u $ as xi, against 12 pf
 
 * pins held low in power-down
 xmdi xi onb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ weak, only holds the pin

@@ -1,8 +1,8 @@
 Design review
 =============
 
-The findings of the plan's review, and the cases of its second review, in the terms of this
-design. Each row names the case that failed on paper, the answer in the circuit or logic, and the
+The findings of the plan's review, the cases of its second review and those of the review of
+the whole circuit, in the terms of this design. Each row names the case that failed on paper, the answer in the circuit or logic, and the
 bench or row that covers it.
 
 .. list-table::
@@ -35,7 +35,7 @@ bench or row that covers it.
        wake row fails.
      - serious
      - hipxo_fastbias drives about 0.5 mA from two stage-1 units (the stage-1 unit of this
-       design carries 0.24 mA); fb lasts 400 ns to 1 us; RB is 400 kΩ.
+       design carries 0.24 mA); fb lasts 400 ns to 1 us; RB is 490 kΩ.
      - wake row at every corner
    * - 4
      - release_cycles counted from enable can never meet 1024 to 1028.
@@ -98,4 +98,65 @@ bench or row that covers it.
      - moderate
      - ``make duty-mismatch`` runs 20 fixed-seed samples of the duty bench at all five corners,
        each held to 45% to 55%.
-     - duty-mismatch target (on the pending list until its run is recorded)
+     - duty-mismatch target, log in runs/duty-mismatch.log
+   * - R3.1
+     - Nothing limits the crystal's drive: 2.24 mA to 2.42 mA peak in the motional arm, 200 uW to
+       234 uW in Rm, at tt and ff_cold.
+     - serious (no row)
+     - None in the circuit. The duty bench prints drive_uw at every corner from a settled run,
+       and the README and failure notes state the drive level that the crystal must take.
+     - duty bench (drive_uw, rneg_large_ohm)
+   * - R3.2
+     - gear at a 0.1 ns ceiling adds 16 Ω to Rm and at 1 ns 13 kΩ, so the transients ran a
+       weaker crystal, and the duty run had not settled.
+     - moderate
+     - Trapezoidal integration in every crystal transient, within 2% of Rm; the duty bench starts
+       each corner at its settled motional current and prints rneg_large_ohm.
+     - failure notes "Numerical damping of the crystal" and "Duty run started away from its
+       settled amplitude"
+   * - R3.3
+     - The squarer makes a runt on clk_raw at enable, counted as the first edge at 0.85 mV.
+     - serious
+     - The trip stage's footer and the holds of its output and of the driver's input take on3,
+       which rises when fb ends, and the driver follows the hysteresis loop's own output, so
+       clk_raw moves only once the loop has switched. First edge at 35.3 mV to 35.4 mV on xi.
+     - grow_amplitude row
+   * - R3.4
+     - The squarer's trip stage is not self-biased; its 0.5 um by 0.5 um NMOS moves the duty by
+       several points per 10 mV of offset at a 50 mV input.
+     - moderate
+     - Both NMOS of the gain and trip stages at L = 1 um (3 um and 1 um wide), larger divider
+       capacitors, and a trip PMOS that centers the hysteresis: offset sigma of 2.3 mV at the
+       trip point against 4.3 mV (40 seeds of DC sweeps).
+     - squarer_start_mismatch row (20 samples)
+   * - R3.5
+     - Stage headers out of saturation at 1.08 V (99.5 mV against 145 mV at ss_cold), carrying
+       6 times the bias branch, not 8.
+     - moderate
+     - Kept, since four times the header would load pbias with four times the gate. No Gm cliff:
+       rneg −1108 Ω to −1255 Ω from 1.08 V to 1.2 V at ss_cold and ss_hot. Stated in the cell
+       and the failure notes.
+     - rneg row at every corner; supply sweep in the failure note
+   * - R3.6
+     - pbias carries the oscillation: the bias branch swings 26.7 uA to 39.4 uA at tt.
+     - moderate
+     - 10 kΩ rppd and 1.5 pF cap_cmim at the headers, inside the core.
+     - ibias_ripple_pct of the duty bench
+   * - R3.7
+     - Reasons beside device sizes that are false (leakage of short PMOS, "100 Ω" pin switches,
+       a driver that drives one inverter).
+     - low
+     - Every cell read and its reasons corrected; the PMOS halves of the pin switches removed.
+     - reading of each cell
+   * - R3.8
+     - CI takes 36 to 40 minutes and about 220 ngspice core-minutes.
+     - serious
+     - The crystal transients at reltol 3e-3, the core simulated from its extraction with
+       Magic's fingers merged back into multi-finger devices, the squarer deck at 2.3 us and a
+       0.2 ns ceiling, and the grow runs stopped 1.1 us after ready rises.
+     - .ci/run prints its time and the ngspice CPU sum
+   * - R3.9
+     - The drawn core's xi-to-xo capacitance adds to C0, about 500 Ω of Rneg per pF.
+     - moderate (layout)
+     - xi enters at the left edge of the core and xo at the right.
+     - xi_xo_ff beside rneg on the extracted core

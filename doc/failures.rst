@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Failures met while building the first cut, with their cause and fix.
+Failures met while building the macro, with their cause and fix.
 
 Stage 3 carried the current of one unit
    With stage 3 drawn as 120 um of NMOS in four fingers, its current and Gm came out equal to
@@ -13,11 +13,36 @@ Headers out of saturation at 1.08 V
    The first stage unit (header 40 um, PMOS input 40 um, both L = 0.5 um) left the header 0.1 V
    short of saturation at ss_cold, where VM, the PMOS input's source-gate voltage and the
    header's saturation voltage add up to more than the supply. Widening the header and the
-   PMOS input to 80 um and tying the PMOS input's body to its source gained about 50 mV. At
-   ss_cold the header of stage 1 now has 99.5 mV across it against a saturation voltage of
-   145 mV (gm/gds of 3.2, 120 uA, VM 429 mV), and at ss_hot it is further in the linear
-   region. This is still open. Gm stays within its budget at both corners because the PMOS
-   input then adds its own gm.
+   PMOS input to 80 um and tying the PMOS input's body to its source gained about 50 mV.
+
+   The headers were then kept at 80 um, because widening them four times would load pbias
+   with four times the gate and the gate-drain charge that the bias branch already carried
+   (see "pbias carried the oscillation"). At 1.08 V they work below saturation. Operating points
+   of the rneg deck give, for the header of stage 1:
+
+   ========  ==========  =========  ======  =======================
+   Corner    Vds         Vdsat      gm/gds  Current over bias branch
+   ========  ==========  =========  ======  =======================
+   tt        244 mV      200 mV     19      7.5
+   ss_cold   99.5 mV     145 mV     3.2     6.3
+   ss_hot    119 mV      222 mV     1.6     6.0
+   ff_cold   417 mV      170 mV     51      7.9
+   ff_hot    386 mV      253 mV     33      7.8
+   ========  ==========  =========  ======  =======================
+
+   There is no Gm cliff, because the PMOS input then adds its own gm. A supply sweep of the rneg
+   bench (``signoff sim signoff/hipxo.toml rneg --corner ss_cold,ss_hot --at vdd=1.08,1.10,1.15,1.20``)
+   gave −1136, −1125, −1108 and −1136 Ω at ss_cold and −1221, −1237, −1255 and −1249 Ω at ss_hot,
+   with Gm from 58.0 mS to 62.0 mS.
+
+pbias carried the oscillation
+   In oscillation the stage drains swing at 50 MHz and couple through the gate-drain capacitance
+   of 400 um of header gate into pbias. In the duty run at tt the bias branch current swung from
+   26.7 uA to 39.4 uA. A 10 kΩ rppd from pbias to the header gates with 1.5 pF of cap_cmim to vdd
+   at the headers now filters it. Scratch runs of the core, bias, load and kicked crystal over
+   2 us with trapezoidal integration gave a swing of 40% of the branch current with nothing added,
+   22% with 2.4 pF at pbias alone, and 7.3% with the filter. The duty bench prints the swing as
+   ibias_ripple_pct.
 
 Squarer edge at enable
    The grow bench found a full-swing clk_raw edge 1.6 ns after enable, with xi at about 2 mV,
@@ -25,15 +50,75 @@ Squarer edge at enable
    so at enable the stage drove its output to vdd and set the hysteresis stage. The input is now
    held at vdd in power-down, so the output settles to its bias from below and the hysteresis
    stage keeps its reset state. A footer on the feedback inverter removes the path from the
-   raised input through the divider. Start-up under 50 mV is 0.22 us to 0.68 us over the
-   corners, and the power-down current is unchanged.
+   raised input through the divider. Start-up under 50 mV was then 0.22 us to 0.68 us over the
+   corners, and the power-down current did not change.
 
-   This is not fixed yet. With the input held high, the divider node that drives the
-   hysteresis stage also sits at vdd in power-down, and at enable that stage's footer turns
-   on as fast as the gain stage pulls the node down. clk_raw then shows a 0.5 ns runt to
-   1.05 V at enable, with xi at 0.85 mV (grow bench at tt, CI run of commit 8dde3fe). The edges
-   driven by the oscillation start at 32 mV. Releasing the hysteresis stage a few nanoseconds
-   after the gain stage is the planned fix.
+   With the input held high, the divider node that drives the hysteresis stage also sat at vdd
+   in power-down, and at enable that stage's footer turned on as fast as the gain stage pulled
+   the node down. clk_raw showed a 0.5 ns runt to 1.05 V at enable, with xi at 0.85 mV (grow
+   bench at tt, CI run of commit 8dde3fe). The trip stage's footer and the holds of its output
+   and of the driver's input now take on3, which rises when the fast-bias pulse ends, 400 ns to
+   1 us after on, so that the divider has settled before the trip stage can switch. With 1 mV or
+   25 mV on xi, clk_raw stays under 2 mV at enable and under 1 mV at on3 at every corner
+   (scratch copies of the squarer deck). The grow bench
+   (``signoff sim signoff/hipxo.toml grow --corner tt``, on3 400 ns after on) puts the first
+   clk_raw edge at 35.4 mV and 35.3 mV on xi for time constants of 13 us and 21 us, with no clk
+   glitch and a duty of 49.7% to 50.9% over the first 50 clk periods. The squarer bench
+   (``signoff sim signoff/hipxo.toml squarer``, on3 1 us after on) reaches full swing 1.017 us to
+   1.019 us after enable over the five corners.
+
+Squarer runts below its threshold
+   The output driver took the trip stage's output y, and its wide PMOS put its threshold at
+   0.65 V, above the 0.61 V at which the feedback inverter switched (tt). With xi just under the
+   threshold, y dipped without the hysteresis loop switching, and one period before the first
+   edge clk_raw rose to 0.46 V at tt, 0.57 V at ff_hot and 0.63 V at ff_cold (xi ramped from
+   8 mV to 48 mV over 5 us in scratch copies of the squarer deck), which a counter flop could
+   take for an edge. The driver now takes w, an inverter on z, so clk_raw moves only once the
+   loop has switched, and it stays under 2 mV before the first edge at every corner. Taking the
+   output from z lost about 0.7 points of duty at full amplitude, and a feedback inverter with a
+   threshold of 0.68 V (a 4 um PMOS against a 0.7 um NMOS) wins it back. With 260 mV on xi
+   clk_raw has a duty of 49.4% at tt, 49.6% at ss_cold and 49.6% at ff_hot, against 49.5%, 49.1%
+   and 49.8% before.
+
+Squarer threshold under mismatch
+   The trip stage's NMOS was 0.5 um by 0.5 um (Vt sigma 7.8 mV) and the gain stage's 1 um by
+   0.5 um, and the trip point has to match the gain stage's self-bias. DC sweeps of the
+   hysteresis loop with the kit's mismatch models over 40 seeds (scratch decks) put the sigma
+   of its center at 4.3 mV at x. The threshold on xi moved by 0.43 mV per mV of offset at x, so
+   one sigma moved it by about 1.9 mV, and the first edge came at 31 mV to 40 mV over the
+   corners, 6 mV from the 25 mV floor at ff_cold. Both NMOS now have L = 1 um, 3 um by 1 um in
+   the gain stage and 1 um by 1 um in the trip stage, and 40 seeds give a sigma of 2.3 mV. The
+   larger trip NMOS first made things worse on one side: in triode while y is low, its
+   gate-drain charge fed the rise of y back onto x, and +10 mV of offset moved the threshold by
+   8 mV where -10 mV moved it by 4 mV. C1 and C2 are now 150 fF and 26 fF (80 fF and 10 fF
+   before), so the trip stage's gates are a smaller part of x, and the gain stage is 1.5 times
+   wider to drive them, for a gain of 2.4 to 2.7 from xi to x over the corners. A trip PMOS 5%
+   wider than a third of the gain stage's centers the hysteresis. In the ramp runs the first
+   edge now comes at 35.3 mV to 38.1 mV over the corners, and offsets of +10 mV and -10 mV at x
+   raise it by 5.3 mV and 3.8 mV at tt. The 20 samples of squarer_start_mismatch
+   (``signoff sim signoff/hipxo.toml squarer --samples 20``) reach full swing 1.0173 us to
+   1.0176 us after enable, with a duty of 50.4% to 54.3% under 50 mV.
+
+Squarer bench drove 40 mV
+   The squarer bench set 50 mV peak on the source behind the 100 Ω and 24 pF that stand for the
+   crystal node, which pass 0.80 of it at 50 MHz, so squarer_start was judged with 40 mV on xi.
+   The source is now 62.7 mV, and the post script prints the amplitude on xi, 49.8 mV to 49.9 mV
+   over the corners.
+
+Squarer start lost at the end of the run
+   The settling check needs every edge after the start to be full swing. An edge in the last
+   fraction of a nanosecond of the run had not yet reached 0.9 vdd, and in scratch runs this
+   voided the start at ss_hot. The post script now leaves out the edges of the last half period.
+
+Squarer and grow benches too costly
+   One squarer run took 2.8 CPU minutes at tt (a 20 ps step ceiling over 3 us) and each grow run
+   about 13, against the CI limit of 120 core-minutes, and the squarer bench now runs 25 times.
+   The squarer deck now runs 2.3 us at a 0.2 ns ceiling and reltol 1e-3, 15 s to 19 s of
+   analysis time a run; the threshold moved by 0.03 mV against a 50 ps ceiling. The grow deck
+   runs at reltol 3e-4 and a 2 ns ceiling, and stops 1.1 us after ready rises instead of at a
+   fixed 3.8 τ + 24 us. Its runs take 629 s and 687 s of analysis time for 13 us and 21 us, and
+   their figures moved by less than 0.2 mV and 0.03 points from runs at reltol 1e-4 and 1 ns
+   over the fixed window.
 
 Negative resistance read as positive
    The AC current source of the rneg bench was first placed from ground to the arm node rather
@@ -65,13 +150,93 @@ Fast-bias pulse out of range with rhigh
 
 Clock frequency read low
    The first duty run read 49.92 MHz, below the clock row, although the crystal sets the
-   frequency 158 ppm above its series resonance. An LC tank alone (a scratch deck outside the repository, not
-   committed), simulated with gear integration, reads 1300 ppm low at a 0.2 ns step ceiling and 330 ppm low at 0.1 ns, so the
-   error was numerical. The duty bench uses a 0.1 ns step ceiling and reads 49.992 MHz.
+   frequency 158 ppm above its series resonance. An LC tank alone (a scratch deck outside the
+   repository), simulated with gear integration, read 1300 ppm low at a 0.2 ns step ceiling and
+   330 ppm low at 0.1 ns, so the error was numerical. The duty bench then used gear at 0.1 ns and
+   read 49.992 MHz. It now uses trapezoidal integration at 0.2 ns (next note).
+
+Numerical damping of the crystal
+   The transient benches integrated with gear, which damps an LC resonator. The crystal's arm
+   alone (Lm, Cm and Rm, ringing freely from a charged Cm) was run at each bench's method and
+   step ceiling, and its series resistance taken from the decay of the stored energy over 18 us
+   (scratch decks outside the repository):
+
+   ===========================  ===========  ===================
+   Method and ceiling           Resistance   Used by
+   ===========================  ===========  ===================
+   gear, 1 ns                   13.3 kΩ      run, disable, wake, idle (before)
+   gear, 0.1 ns                 96.3 Ω       duty (before)
+   gear, 0.05 ns                82.0 Ω
+   gear, 0.03 ns                80.4 Ω
+   trapezoidal, 1 ns            78.1 Ω
+   trapezoidal, 0.5 ns          79.5 Ω       run, disable, wake, idle
+   trapezoidal, 0.2 ns          79.9 Ω       duty
+   trapezoidal, 0.1 ns          80.0 Ω
+   ===========================  ===========  ===================
+
+   The figures did not move with reltol between 1e-4 and 1e-2. Every crystal transient now uses
+   trapezoidal integration within 2% of Rm. Trapezoidal integration reads the frequency of an LC
+   low by about (ωh)²/12, 330 ppm at 0.2 ns, so the duty bench keeps that ceiling for the clock
+   row. reltol went from 1e-3 to 3e-3 in the transient benches, which halved the duty run's
+   CPU time (240 s to 132 s at tt) and moved its duty by 0.01 percentage points. A charge
+   tolerance of 0.1 pC in the duty deck then took it to 99 s and moved the duty by 0.04 points
+   and the frequency by 32 ppm (scratch copies of the deck at tt).
+
+Duty run started away from its settled amplitude
+   One kick in the crystal's arm started every corner at the same motional current. The power
+   that the macro feeds into the arm over whole cycles gives its large-signal negative
+   resistance, −<v i>/<i²>, which equals −Rm once the amplitude has settled. Runs of 1.5 us of
+   the duty deck at each corner (scratch copies, two to four kicks each) put the settled peak
+   motional current at 2.26 mA at tt, 1.52 mA at ss_cold, 2.09 mA at ss_hot, 2.26 mA at ff_cold
+   and 2.96 mA at ff_hot, where the first cut started all of them near 2.2 mA. With the envelope's
+   time constant near 80 us, an amplitude off by 40% at ss_cold stays off for the whole run. The
+   duty deck now sets the kick for each corner and prints rneg_large_ohm beside the duty, so a
+   run that is not settled shows.
+
+Crystal overdriven
+   Nothing in the macro limits the amplitude, so the crystal takes whatever drive balances Rm
+   against the amplifier's large-signal negative resistance. The duty bench prints the power in
+   Rm as drive_uw at every corner. The crystal must be rated for that drive level, which is more
+   than many small 50 MHz crystals allow. Limiting the amplitude is later work.
+
+Cosimulation ran ahead of a rejected step
+   With trapezoidal integration the run bench at tt stopped being judged at 20.95 us: ngspice
+   rejected a step 38 ps after Icarus had advanced, and the Icarus shim reported a time
+   reversal as an error. The shim tolerates a step back of one Icarus tick, which was 1 ps. The
+   counter and its cosimulation tops now have a precision of 100 ps, and the run bench passes
+   (1026 edges, no glitch). Every input event of the counter then lands on a 100 ps grid, far
+   finer than the 20 ns period.
+
+Trapezoidal ringing through the clock gate
+   A stop run of the disable bench (en low for 70 ns) read a 0.9 ns clk pulse 670 ns after the
+   restart, when its reruns used a 1 ns step ceiling with trapezoidal integration at reltol
+   3e-3. The same run at 0.5 ns, with more vectors saved, showed no pulse and a gate output that
+   stayed under 0.1 mV, and scratch grow runs at reltol 3e-3 passed pulses through the gate
+   before release in the same way. The transient benches with the clock gate keep a 0.5 ns
+   ceiling or finer, and a glitch that run, disable or grow reports is rerun at reltol 1e-3
+   before it is taken for a fault of the circuit.
+
+Extracted core doubled the cost of the transients
+   Magic writes each finger of the drawn core as a device of its own, 207 MOS against 22 in
+   the schematic, and the wake bench at tt went from 28 s to 67 s of analysis time. The main
+   configuration now simulates the extraction with the parallel fingers merged back into
+   multi-finger devices (scripts/merge_fingers.py, make extract), which brings wake back to
+   28 s. rneg reads −1244 Ω on the merged netlist and −1330 Ω on the per-finger one at tt
+   (−986 Ω and −1040 Ω at ff_cold). With the extracted capacitors left out they read −1187 Ω
+   and −1268 Ω, with operating points equal to 0.01%, so the difference lies in the device
+   model's capacitances for one multi-finger device against separate fingers, not in the
+   wiring. The merged netlist is the less favourable of the two. The core's own configuration
+   keeps Magic's per-finger netlist.
+
+Operating point lost at ss_cold with the drawn core
+   The idle bench's operating point failed at ss_cold once the core was extracted ("timestep
+   too small" after gmin stepping), with the supply at 1.08 V, −40 C and every block off. The
+   bench now runs at reltol 1e-3, which converges and reads 0.58 nA there.
 
 Transient benches too slow
    The duty bench with a 20 ps step ceiling simulated 0.3 us in 76 s (a shortened copy of the
-   deck, run outside the repository), so 4.6 us would have
-   taken about 20 minutes and the counting run several hours. Nearly all of the time is the
-   evaluation of about 220 transistors, not the solver. The transient benches now set a 1 ns
-   step ceiling and reltol of 1e-3, which lets the step follow the edges.
+   deck, run outside the repository), so 4.6 us would have taken about 20 minutes and the
+   counting run several hours. Nearly all of the time is the evaluation of about 220
+   transistors, not the solver. The transient benches then set a 1 ns step ceiling and reltol
+   of 1e-3, which lets the step follow the edges, until the crystal's damping set the ceilings
+   that they have now.

@@ -278,3 +278,24 @@ def average_power(t, i, vdd, t0, t1):
     if not power > 0:
         raise MeasurementError(f"average power {power:g} W is not positive, pass the current drawn from the supply")
     return power
+
+
+def mean(t, v, t0, t1):
+    """Mean of v over [t0, t1] by the trapezoid rule."""
+    times, values = window(t, v, t0, t1)
+    return np.trapezoid(values, times) / (t1 - t0)
+
+
+def large_signal_resistance(t, v, i, t0, t1):
+    """Resistance -<v i>/<i^2> that a network presents to the branch it drives, over [t0, t1].
+
+    i flows through the branch and v is across it in the same sense, so the branch takes the
+    power <v i>. A network that feeds the branch reads negative. The window should hold whole
+    cycles, or the stored energy of the branch leaks into the figure.
+    """
+    times, current = window(t, i, t0, t1)
+    _, voltage = window(t, v, t0, t1)
+    square = np.trapezoid(current ** 2, times)
+    if not square > 0:
+        raise MeasurementError("no current flows in the branch")
+    return -np.trapezoid(voltage * current, times) / square

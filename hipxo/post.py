@@ -12,9 +12,10 @@ from pathlib import Path
 
 import numpy as np
 
-from hipxo import loop, measure, rawfile
+from hipxo import extracted, loop, measure, rawfile
 
 F_CRYSTAL = 50e6
+R_MOTIONAL = 80.0  # the bench crystal's rm
 
 
 def run_folder():
@@ -57,6 +58,11 @@ def rneg():
     show("gm_lag_deg", lag)
     show("rout_ohm", measure.output_resistance(freq, v(ac, "v(xor)"), np.ones_like(arm), F_CRYSTAL))
 
+    # xi-to-xo capacitance of the drawn core, which adds to the crystal's c0
+    cells = run_folder() / "cells.spice"
+    if extracted.is_extracted(cells, "hipxo_core"):
+        show("xi_xo_ff", extracted.capacitance(cells, "xi", "xo", "hipxo_core") * 1e15)
+
 
 def variant(deck, params):
     """The run's deck with some .param values set, and its .control block cut out."""
@@ -76,7 +82,7 @@ def variant(deck, params):
 def rerun(deck, name, netlist, control):
     """Runs netlist with the given .control lines in the run folder, as NAME.sp."""
     path = deck.with_name(f"{name}.sp")
-    path.write_text(netlist.replace("{control}", "\n".join([".control"] + control + [".endc"])))
+    path.write_text(netlist.replace("{control}", "\n".join([".control"] + control + ["rusage time", ".endc"])))
     result = subprocess.run(["ngspice", "-b", path.name], cwd=deck.parent, capture_output=True, text=True)
     (deck.parent / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
@@ -161,7 +167,7 @@ def transient(name, t_stop):
 
 def duty():
     vdd = supply()
-    tran, t = transient("duty.raw", 4.6e-6)
+    tran, t = transient("duty.raw", 4.3e-6)
     v = lambda name: rawfile.vector(tran, name).real
     clk = v("v(clk)")
     cycles = 200
@@ -172,16 +178,22 @@ def duty():
     show("power_mw", measure.average_power(t, -v("i(vdd)"), vdd, t0, t1) * 1e3)
     show("xi_peak_mv", measure.amplitude(t, v("v(xi)"), t0, t1) * 1e3)
 
-    # supply current by block, from the device currents
-    def mean(current):
-        times, values = measure.window(t, current, t0, t1)
-        return np.trapezoid(values, times) / (t1 - t0)
-    total = mean(-v("i(vdd)"))
-    core = sum(mean(v(f"i(@n.xdut.xcore.xmh{k}.nsg13_lv_pmos[ids])")) for k in (1, 2, 3))
-    bias = sum(mean(v(f"i(@n.xdut.xbias.xmp{k}.nsg13_lv_pmos[ids])")) for k in (1, 2))
-    show("idd_core_ma", abs(core) * 1e3)
+    # crystal drive; rneg_large_ohm equals -rm once the amplitude has settled
+    arm = v("i(l.xxtal.lm)")
+    show("drive_uw", R_MOTIONAL * measure.mean(t, arm ** 2, t0, t1) * 1e6)
+    show("im_peak_ma", measure.amplitude(t, arm, t0, t1) * 1e3)
+    show("rneg_large_ohm", measure.large_signal_resistance(t, v("v(xi)") - v("v(xxtal.e)"), arm, t0, t1))
+
+    # supply current, and the bias's share from its device currents; the core may be extracted,
+    # where its devices have other names
+    total = measure.mean(t, -v("i(vdd)"), t0, t1)
+    bias = sum(measure.mean(t, v(f"i(@n.xdut.xbias.xmp{k}.nsg13_lv_pmos[ids])"), t0, t1) for k in (1, 2))
+    show("idd_ma", total * 1e3)
     show("idd_bias_ma", abs(bias) * 1e3)
-    show("idd_rest_ma", (total - abs(core) - abs(bias)) * 1e3)
+
+    # ripple of the bias branch carried back from the headers
+    _, branch = measure.window(t, np.abs(v("i(@n.xdut.xbias.xmp2.nsg13_lv_pmos[ids])")), t0, t1)
+    show("ibias_ripple_pct", 100 * (branch.max() - branch.min()) / branch.mean())
 
 
 def run():
@@ -214,13 +226,14 @@ def period_duties(t, v, vdd, periods):
 
 def grow():
     vdd = supply()
-    tau = os.environ.get("SIGNOFF_TAU")
-    if not tau:
-        raise measure.MeasurementError("SIGNOFF_TAU is not set")
-    tau = float(tau)
-    tran, t = transient("grow.raw", 3.8 * tau + 24e-6)
+
+    # the deck stops 1.1 us after ready rises, and period_duties checks that 51 clk rises are in
+    tran = plot("grow.raw", "transient")
+    t = tran.scale.real
     v = lambda name: rawfile.vector(tran, name).real
     xi, clk_raw, clk = v("v(xi)"), v("v(clk_raw)"), v("v(clk)")
+    if not measure.crossings(t, v("v(ready)"), vdd / 2, rising=True).size:
+        raise measure.MeasurementError(f"ready never rose within {t[-1]:g} s")
     first = measure.crossings(t, clk_raw, vdd / 2, rising=True)[0]
     duty = period_duties(t, clk, vdd, 50)
     show("xi_first_edge_mv", measure.amplitude(t, xi, first - 20e-9, first) * 1e3)
@@ -250,7 +263,7 @@ def disable():
     for name, t_fall, t_low, t_stop in cases:
         netlist = variant(deck, {"t_fall": t_fall, "t_low": t_low})
         rerun(deck, f"disable_{name}", netlist, [
-            "save v(clk) v(en) v(xdut.clk_raw)", f"tran 100p {t_stop:.6g} 0 1n",
+            "save v(clk) v(en) v(xdut.clk_raw)", f"tran 100p {t_stop:.6g} 0 0.5n",
             f"write disable_{name}.raw"])
         tran, t = transient(f"disable_{name}.raw", t_stop)
         v = lambda vector: rawfile.vector(tran, vector).real
@@ -293,15 +306,18 @@ def wake():
 
 def squarer():
     vdd = supply()
-    tran, t = transient("squarer.raw", 3e-6)
+    tran, t = transient("squarer.raw", 2.3e-6)
     v = lambda vector: rawfile.vector(tran, vector).real
     out = v("v(clk_raw)")
     enable = measure.crossings(t, v("v(on)"), vdd / 2, rising=True)[0]
+    period = 1 / 50e6
+
+    # an edge in the last half period may not have reached the rail when the run stops
     rises = measure.crossings(t, out, vdd / 2, rising=True)
+    rises = rises[rises < t[-1] - period / 2]
     full = measure.full_swing_rising_edges(t, out, vdd)
 
     # start: the first full-swing edge from which every edge is full swing, a period apart
-    period = 1 / 50e6
     start = None
     for k in range(rises.size - 10, -1, -1):
         edge = rises[k]
@@ -313,7 +329,13 @@ def squarer():
     if start is None:
         raise measure.MeasurementError("clk_raw never settles to full-swing periods")
     show("start_us", (start - enable) * 1e6)
-    show("squarer_ua", measure.average_power(t, -v("i(vdd)"), vdd, 2e-6, 3e-6) / vdd * 1e6)
+
+    # supply current, input amplitude and duty from the start to the last edge; at 50 mV the
+    # duty follows the trip stage's offset
+    show("squarer_ua", measure.average_power(t, -v("i(vdd)"), vdd, start, rises[-1]) / vdd * 1e6)
+    show("xi_peak_mv", measure.amplitude(t, v("v(xi)"), start, rises[-1]) * 1e3)
+    times, values = measure.window(t, out, start - period / 4, rises[-1] + period / 4)
+    show("duty_pct", measure.duty_cycle(times, values, vdd, np.sum(rises >= start) - 1))
 
 
 BENCHES = {"rneg": rneg, "loop": loop_bench, "duty": duty, "run": run, "grow": grow,

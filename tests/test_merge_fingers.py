@@ -1,0 +1,51 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+
+from merge_fingers import merge  # noqa: E402
+
+FINGERS = [
+    ".subckt core d g s b",
+    "X1 d g s b sg13_lv_nmos ad=0.95p pd=5.38u as=1p ps=6u w=5u l=0.65u",
+    "X2 s g d b sg13_lv_nmos ad=2p pd=7u as=0.95p ps=5.38u w=5u l=0.65u",
+    "X3 d g s b sg13_lv_nmos ad=0.95p pd=5.38u as=1p ps=6u w=5u l=0.5u",
+    "Cw0 d s 1e-15",
+    ".ends",
+]
+
+
+def test_parallel_fingers_become_one_device():
+    merged = merge(FINGERS)
+    devices = [line for line in merged if "sg13_lv_nmos" in line]
+    assert len(devices) == 2
+    words = dict(word.split("=") for word in devices[0].split()[6:])
+    assert devices[0].split()[1:5] == ["d", "g", "s", "b"]
+    assert words["ng"] == "2" and float(words["w"]) == pytest.approx(10e-6)
+    # X2 has drain and source the other way round, so its drain side joins X1's source side
+    assert float(words["as"]) == pytest.approx(1e-12 + 2e-12)
+    assert float(words["ad"]) == pytest.approx(0.95e-12 + 0.95e-12)
+    assert float(words["ps"]) == pytest.approx(6e-6 + 7e-6)
+    assert "Cw0 d s 1e-15" in merged
+
+
+def test_other_length_stays_apart():
+    devices = [line for line in merge(FINGERS) if "sg13_lv_nmos" in line]
+    assert "l=0.5u" in devices[1] and "ng=1" in devices[1]
+
+
+def test_missing_junction_area_fails():
+    with pytest.raises(SystemExit):
+        merge([".subckt core d g s b", "X1 d g s b sg13_lv_nmos w=5u l=0.65u", ".ends"])
+
+
+def test_missing_file_fails(tmp_path):
+    result = subprocess.run([sys.executable, str(ROOT / "scripts/merge_fingers.py"),
+                             str(tmp_path / "absent.spice"), str(tmp_path / "out.spice")],
+                            cwd=ROOT, capture_output=True, text=True, env={"PYTHONPATH": str(ROOT)})
+    assert result.returncode != 0
+    assert not (tmp_path / "out.spice").exists()
