@@ -21,8 +21,7 @@ bench or row that covers it.
      - hipxo_squarer has a hysteresis stage after its self-biased gain stage: no edge at 25 mV
        peak, full swing from 50 mV.
      - grow bench (rows grow_amplitude, grow_glitches, grow_duty_min, grow_duty_max),
-       squarer_start row. grow_amplitude is pending: a runt at enable, while oscillation
-       edges start at 32 mV
+       squarer_start row
    * - 2
      - release cleared asynchronously reaches the clock gate's latch inside its setup window and
        makes a runt clk pulse.
@@ -149,14 +148,28 @@ bench or row that covers it.
      - Every cell read and its reasons corrected; the PMOS halves of the pin switches removed.
      - reading of each cell
    * - R3.8
+     - The benches repeat the same supply, enable, crystal and load lines.
+     - low
+     - One included deck, benches/macro_bench.sp, holds the supplies, the enable driver, the
+       macro, the crystal and the pin loads, and each macro bench sets only its parameters
+       (kick, enable time, step).
+     - the disable, duty, idle, run and wake benches
+   * - R3.9
      - CI takes 36 to 40 minutes and about 220 ngspice core-minutes.
      - serious
      - The crystal transients at reltol 3e-3, the core simulated from its extraction with
        Magic's fingers merged back into multi-finger devices, the squarer deck at 2.3 us and a
        0.2 ns ceiling, and the grow runs stopped 1.1 us after ready rises.
      - .ci/run prints its time and the ngspice CPU sum
-   * - R3.9
+   * - R3.10
      - The drawn core's xi-to-xo capacitance adds to C0, about 500 Ω of Rneg per pF.
      - moderate (layout)
      - xi enters at the left edge of the core and xo at the right.
      - xi_xo_ff beside rneg on the extracted core
+
+The crossings of the specification's ranges (slow transistors at 1.08 V with bcs passives at
+−40 C and 85 C, fast transistors at 1.08 V and 85 C with bcs passives, fast transistors at
+1.32 V with wcs passives at −40 C and 85 C, and the fb one-shot at bcs resistance and
+capacitance) ran the rneg, loop, wake, squarer and idle benches once each, and every block
+worked and met its rows there, so they add no row to this table. The figures are in
+runs/crossings.log.
