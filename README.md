@@ -2,9 +2,9 @@
 
 HIPXO is a 50 MHz Pierce crystal oscillator hard macro for IHP SG13G2 (sg13_lv devices, 1.08 V to
 1.32 V, −40 C to 85 C). It is the reference clock of a chip that powers its clock down between
-bursts: with `en` low it draws leakage only, and after `en` rises it restores its bias within
-2 us and releases a glitch-free clock after 1024 oscillator cycles. The sustaining amplifier is a
-triple inverter with center feedback (TICF) whose stage currents follow a constant-gm reference.
+bursts. With `en` low it draws leakage only. After `en` rises it restores its bias within 2 us and
+releases a glitch-free clock after 1024 oscillator cycles. The sustaining amplifier is a triple
+inverter with center feedback (TICF) whose stage currents follow a constant-gm reference.
 
 ```
  en --> hipxo_ctrl --> on, onb, on3, fb, fbb, run
@@ -12,14 +12,14 @@ triple inverter with center feedback (TICF) whose stage currents follow a consta
 
              +------------------ hipxo_core ------------------+
  xi --+------| stage 1 --> stage 2 (RF || CF) --> stage 3     |------+-- xo
-      |      | RB from xo to xi                               |      |
+      |      | RB from xo to xi, pbias filtered at the headers |      |
       |      +------------------------------------------------+      |
       +----- hipxo_fastbias (replica, pin switches, pull-downs) -----+
       +----- hipxo_cload: C1 24 pF                  C2 12 pF --------+
       |
-      +--> hipxo_squarer --> clk_raw --+--> hipxo_qual (run, rst_n = on) --> release
-                                       +--> sg13g2_lgcp_1 --> sg13g2_buf_4 --> clk
-                                                release --> sg13g2_buf_2 --> ready
+      +--> hipxo_squarer (on, on3) --> clk_raw --+--> hipxo_qual (run, rst_n = on) --> release
+                                                 +--> sg13g2_lgcp_1 --> sg13g2_buf_4 --> clk
+                                                          release --> sg13g2_buf_2 --> ready
 ```
 
 | Port | Direction | Function |
@@ -30,62 +30,104 @@ triple inverter with center feedback (TICF) whose stage currents follow a consta
 | clk | output | qualified clock, low until released |
 | ready | output | high while clk is released |
 
+hipxo_core is drawn (layout/hipxo_core.tcl, picture in doc/hipxo_core_layout.png). Every bench
+of the macro simulates the core from its extraction, with Magic's fingers merged back into the
+schematic's multi-finger devices. The other blocks are schematics with junction areas and
+estimated wire loads.
+
+## Crystal
+
+The benches use a 50 MHz fundamental crystal with Rm = 80 Ω, C0 = 1.5 pF and a load of 8 pF
+(C1 24 pF and C2 12 pF in series). The amplifier does not limit the amplitude, so the crystal
+sees the drive power in Rm of the table below (duty bench, settled amplitude, CI of a145b6c).
+The crystal must therefore be rated for a drive level of at least 360 uW, more than many small
+50 MHz crystals allow and more than the 300 uW budget of the plan.
+
+| Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Drive power in Rm | 202 uW | 91 uW | 174 uW | 202 uW | 354 uW |
+| Supply current in oscillation | 1.07 mA | 0.63 mA | 0.88 mA | 1.29 mA | 1.58 mA |
+
 ## Results
 
-The figures below come from `bash .ci/run` on a clean clone of commit 8dde3fe (2026-12-24),
-which ran `signoff run signoff/hipxo.toml` on the schematics with junction areas and estimated
-wire loads. The worst corner is the worst of tt, ss_cold, ss_hot, ff_cold and ff_hot.
+The figures below come from `bash .ci/run` on a clean clone of commit a145b6c (2026-12-25),
+unless a row names another run. It ran `signoff run signoff/hipxo.toml`, in which the core is
+simulated from its extraction with the fingers merged and the other blocks from their
+schematics with junction areas and estimated wire loads, and `signoff run
+signoff/hipxo_core.toml`, which judges the drawn core alone. The worst corner is the worst of
+tt, ss_cold, ss_hot, ff_cold and ff_hot.
 
 | Row | Limit | tt | Worst corner |
 |---|---|---|---|
-| rneg | ≤ −400 Ω | −1315 Ω | −992 Ω (ff_cold) |
-| parasitic | ≤ −6 dB | −16.7 dB at 222 MHz | −13.6 dB (ff_cold) |
-| duty | 45% to 55% | 49.71% | 49.51% (ss_cold), 50.09% (ff_hot) |
-| duty_mismatch | 45% to 55%, 20 samples at tt | 49.12% to 50.72% | tt only |
-| clock | 49.95 MHz to 50.05 MHz | 49.992 MHz | 49.991 MHz (ss_cold) |
-| power | ≤ 3 mW at tt | 1.29 mW | (2.17 mW at ff_hot, not a row) |
-| wake | ≤ 5% | 0.11% | 0.16% (ff_hot) |
-| bias_start | ≤ 5% | 0.015% | 1.82% (ss_cold) |
-| power_down | ≤ 2 uA | 0.012 uA | 0.62 uA (ff_hot) |
-| squarer_start | ≤ 2 us | 0.34 us | 0.68 us (ss_cold) |
+| rneg, extracted core, fingers merged | ≤ −400 Ω | −1245 Ω | −986 Ω (ff_cold) |
+| rneg, extracted core, per finger (hipxo_core configuration) | ≤ −400 Ω | −1331 Ω | −1040 Ω (ff_cold) |
+| rneg, schematic (CI of 51639e0) | ≤ −400 Ω | −1315 Ω | −992 Ω (ff_cold) |
+| parasitic, extracted core | ≤ −6 dB | −16.2 dB at 225 MHz | −13.1 dB at 261 MHz (ff_cold) |
+| parasitic, schematic (CI of 51639e0) | ≤ −6 dB | −16.7 dB at 222 MHz | −13.6 dB (ff_cold) |
+| duty | 45% to 55% | 49.65% | 49.44% (ff_cold), 50.35% (ss_cold) |
+| duty_mismatch | 45% to 55%, 20 samples at tt | 49.24% to 49.92% | tt only |
+| duty under mismatch at every corner (own, runs/duty-mismatch.log from `make duty-mismatch` on the tree of a145b6c) | 45% to 55%, 20 samples a corner | 49.24% to 49.92% | 49.11% (ff_cold), 50.86% (ss_cold) |
+| clock | 49.95 MHz to 50.05 MHz | 49.990 MHz | 49.989 MHz (ss_hot) |
+| power | ≤ 3 mW at tt | 1.29 mW | (2.09 mW at ff_hot, not a row) |
+| wake | ≤ 5% | 0.11% | 0.12% (ff_hot) |
+| bias_start | ≤ 5% | 0.09% | 3.99% (ss_cold) |
+| power_down | ≤ 2 uA | 0.012 uA | 0.63 uA (ff_hot) |
+| squarer_start | ≤ 2 us | 1.017 us | 1.019 us (ss_hot) |
+| squarer_start_mismatch (own) | ≤ 2 us, 20 samples at tt | 1.0173 us to 1.0176 us | tt only |
 | qualify | 1024 to 1028 cycles, tt | 1027 | tt only |
 | glitch_free | 0 pulses, tt | 0 | tt only |
 | disable_glitches (own) | 0 pulses, tt | 0 | tt only |
 | grow_glitches (own) | 0 pulses, tt | 0 and 0 (τ = 13 us, 21 us) | tt only |
-| grow_duty_min, grow_duty_max (own) | 45% to 55%, tt | 49.62% to 50.45% | tt only |
-| grow_amplitude (own) | ≥ 25 mV, tt | **0.85 mV, not met** | tt only |
+| grow_duty_min, grow_duty_max (own) | 45% to 55%, tt | 49.68% to 50.90% | tt only |
+| grow_amplitude (own) | ≥ 25 mV, tt | 35.4 mV and 35.3 mV (τ = 13 us, 21 us) | tt only |
+| xi-to-xo capacitance of the drawn core | no limit | 0.0011 fF | |
 
-grow_amplitude is not met: the squarer makes a runt on clk_raw at enable (see Design failures,
-"Squarer edge at enable"). The first edge driven by the oscillation comes at 32 mV.
+The drawn core passes DRC with zero errors and LVS with a match in the same run. The project's
+own measure of LU.b and the wide-metal spacing (`make rules`) found no violation.
 
-The model, the counter's Icarus benches, the flow, the core layout and the faults are not built
-yet, and their rows stand in `signoff/pending`.
+bias_start has the thinnest margin of the rows. At ss_cold the bias current is 3.99% from its
+final value 2 us after `en` rises, against the limit of 5%.
+
+The rows of the shortest bench of each block were also run at the crossings of the supply,
+temperature and passive-corner ranges (runs/crossings.log, from `make crossings` on the tree of a34ec54). All were met there.
+The worst figures were rneg −1203 Ω, parasitic −12.5 dB, wake 0.38%, power_down 0.63 uA,
+bias_start 1.73% and squarer_start 1.019 us.
 
 Beside the rows, the benches print the budgets of the plan:
 
 | Figure | Budget | tt | Range over corners |
 |---|---|---|---|
-| Gm at 50 MHz | 35 mS to 150 mS | 74.8 mS | 58.2 mS (ss_cold) to 108 mS (ff_cold) |
-| Gm phase lag at 50 MHz | ≤ 35° | 26.3° | 20.7° to 30.9° (ss_hot) |
-| Stage-3 output resistance | ≥ 3 kΩ | 2.64 kΩ | 2.10 kΩ (ff_hot) to 4.0 kΩ (ss_cold) |
-| xi amplitude in oscillation | ≥ 100 mV peak | 259 mV | 239 mV (ss_cold) to 281 mV (ff_cold) |
-| Core supply current | 0.8 mA (stages 0.1, 0.1, 0.6 mA in the plan) | 0.98 mA | 0.56 mA to 1.49 mA |
-| Bias supply current | 0.05 mA | 0.064 mA | 0.039 mA to 0.098 mA |
-| Squarer supply current | 0.15 mA | 0.036 mA | 0.014 mA to 0.080 mA |
+| Gm at 50 MHz | 35 mS to 150 mS | 71.9 mS | 59.7 mS (ss_cold) to 102 mS (ff_cold) |
+| Gm phase lag at 50 MHz | ≤ 35° | 23.6° | 19.5° (ff_cold) to 28.4° (ss_hot) |
+| Stage-3 output resistance | ≥ 3 kΩ | 2.60 kΩ | 2.04 kΩ (ff_hot) to 3.91 kΩ (ss_cold) |
+| xi amplitude in oscillation | ≥ 100 mV peak | 264 mV | 170 mV (ss_cold) to 368 mV (ff_hot) |
+| Crystal drive level | ≤ 300 uW | 202 uW | 91 uW (ss_cold) to 354 uW (ff_hot) |
+| Macro supply current in oscillation | 1.1 mA | 1.07 mA | 0.63 mA (ss_cold) to 1.58 mA (ff_hot) |
+| Bias supply current | 0.05 mA | 0.064 mA | 0.039 mA (ss_cold) to 0.098 mA (ff_hot) |
+| Squarer supply current | 0.15 mA | 0.050 mA | 0.022 mA (ss_cold) to 0.097 mA (ff_cold) |
+| Ripple of the bias current at 50 MHz | no budget | 6.9% | 1.9% (ss_cold) to 7.7% (ff_hot) |
 | fb pulse | 400 ns to 1 us | 616 ns | 491 ns (ff_cold) to 765 ns (ss_cold) |
 
-Stage-3 output resistance is under its 3 kΩ budget at tt, ff_cold and ff_hot; rneg keeps a
-margin of 590 Ω over its limit there. At ss_cold and ss_hot the stage headers work below their
-saturation voltage (see Design failures, "Headers out of saturation at 1.08 V").
+Two budgets are missed, and neither is a row of the specification. The stage-3 output resistance
+is under 3 kΩ at tt, ff_cold and ff_hot, where rneg still keeps more than 580 Ω of margin. The
+drive level exceeds 300 uW at ff_hot, because nothing in the amplifier limits the amplitude
+(see the Crystal section).
+
+The Python model, the counter's Icarus benches, the OpenROAD flow of the counter and two of the
+four planted faults are not built yet, and their rows stand in `signoff/pending`. The pending list
+also holds a tool row: the kit's KLayout deck does not flag two wide Metal2 to Metal5 lines
+0.21 um to 0.24 um apart, so the project's rule script measures that spacing on the core.
 
 ## Use
 
-Required tools: ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`, Icarus Verilog, Yosys with
-read_slang, Python 3.11, and `signoff`, the sign-off command of this machine. The last line of
-`signoff run` decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
-failed is listed in `signoff/pending`.
+Required tools: ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`, Magic 8.3 and Netgen with
+the kit's tech files, Icarus Verilog, Yosys with read_slang, Python 3.11, KLayout's Python
+module in the interpreter named by `PYTHON_EXE`, and `signoff`, the sign-off command of this
+machine. The last line of `signoff run` decides, and only SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
-The main job (Python environment, logic views from source, the whole sign-off):
+The main job (Python environment, logic views from source, the core's layout and extraction, the
+whole sign-off of both configurations):
 
     make
 
@@ -93,8 +135,17 @@ The tests, as `.ci/run` calls them:
 
     make test
 
-While designing, one bench at one corner: `make bench BENCH=duty CORNER=ss_cold`. The duty cycle
-under mismatch at all five corners is `make duty-mismatch`, which takes about 100 runs.
+| Target | Does |
+|---|---|
+| `make bench BENCH=duty CORNER=ss_cold` | one bench at one corner, while designing |
+| `make layout` | build/gds/hipxo_core.gds from layout/hipxo_core.tcl in Magic |
+| `make extract` | the core's extracted netlist, and its merged copy that the benches read |
+| `make rules` | LU.b and the wide-metal spacing on the core's GDS, in KLayout |
+| `make layout-png` | doc/hipxo_core_layout.png |
+| `make duty-mismatch` | the duty bench with 20 mismatch samples at each of the five corners (100 runs), log in runs/ |
+| `make crossings` | the shortest bench of each block at the crossings of the ranges, log in runs/ |
+
+`.ci/run` prints both verdicts, the pending list, its time and the ngspice CPU time of the run.
 
 ## Layout of the repository
 
@@ -102,9 +153,13 @@ under mismatch at all five corners is `make duty-mismatch`, which takes about 10
 |---|---|
 | cells/ | one hand-written subcircuit per block, and the top `hipxo.sp` |
 | rtl/ | `hipxo_qual.sv`, the qualification counter |
-| benches/ | ngspice decks, the crystal model and the logic's views for ngspice |
+| layout/ | `hipxo_core.tcl`, the core drawn with the kit's device generators in Magic |
+| benches/ | ngspice decks, the shared macro deck, the crystal model and the logic's views for ngspice |
 | hipxo/ | measurement code read by the benches' post scripts |
-| tests/ | pytest tests of the measurement code, with their decks in tests/cases/ |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| mk/, scripts/ | build of the logic's views |
-| doc/ | design review and design failures |
+| scripts/ | logic views, finger merging, the rule check and the layout picture |
+| signoff/ | both sign-off configurations, the locked limits and the pending list |
+| crossings/ | the configuration of the crossing runs |
+| runs/ | logs of the runs kept outside CI (mismatch at the corners, crossings) |
+| tests/ | pytest tests, their own decks and rule cases in tests/cases/, planted faults in tests/faults/ |
+| mk/ | make rules of the logic, the layout and the rule check |
+| doc/ | design review, design failures and the layout picture |
