@@ -159,7 +159,8 @@ bench or row that covers it.
      - serious
      - The crystal transients at reltol 3e-3, the core simulated from its extraction with
        Magic's fingers merged back into multi-finger devices, the squarer deck at 2.3 us and a
-       0.2 ns ceiling, and the grow runs stopped 1.1 us after ready rises.
+       0.2 ns ceiling, and the grow runs stopped 1.1 us after ready rises. The clean-clone CI
+       of a145b6c took 21 minutes on 8 cores and 113.2 ngspice core-minutes.
      - .ci/run prints its time and the ngspice CPU sum
    * - R3.10
      - The drawn core's xi-to-xo capacitance adds to C0, about 500 Ω of Rneg per pF.
