@@ -3,7 +3,7 @@
 * input coupling and charge gain
 xcc in a cap_cmim w=11u l=11u $ 181 ff coupling, keeps the load on xi small
 xcf b a cap_cmim w=4.5u l=4.5u $ 30 ff, cc/cf of 6 gives a gain of 3.4 to 4.0 from xi to b at 50 mhz
-xrb b a vss rhigh w=0.5u l=338u b=0 $ about 0.9 mohm self-bias, with cf a high-pass corner near 6 mhz
+xrb b a vss rhigh w=0.5u l=338u b=0 $ about 1.1 mohm self-bias, with cf a high-pass corner near 5 mhz
 xpa a on vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum device, holds a at vdd in power-down so that b starts low at enable and settles from below
 
 * gain stage
@@ -14,10 +14,10 @@ xn1 b a f1 vss sg13_lv_nmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $
 xns1 f1 on vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ power-down footer, as wide as xn1
 
 * hysteresis divider, c2/c1 equal to r1/r2 (0.17)
-xc1 b x cap_cmim w=10u l=10u $ 150 ff, large against the trip stage's gates so that x keeps 0.69 of b
-xr1 b x vss rhigh w=0.5u l=51u b=0 $ about 140 kohm, with r2 sets the hysteresis for a first edge at 35 mv to 38 mv on xi
+xc1 b x cap_cmim w=10u l=10u $ 150 ff, large against the trip stage's gates so that x keeps about 0.7 of b at 50 mhz
+xr1 b x vss rhigh w=0.5u l=51u b=0 $ about 165 kohm, with r2 sets the hysteresis for a first edge at 35 mv to 38 mv on xi
 xc2 z x cap_cmim w=4.15u l=4.15u $ 26 ff, hysteresis feedback at 50 mhz
-xr2 z x vss rhigh w=0.5u l=294u b=0 $ about 800 kohm, hysteresis feedback at dc
+xr2 z x vss rhigh w=0.5u l=294u b=0 $ about 950 kohm, hysteresis feedback at dc
 
 * trip stage, a third of the gain stage so that its threshold tracks vm
 xps2a h2a onb vdd vdd sg13_lv_pmos w=2.1u l=0.13u ng=1 as=0.714p ad=0.714p ps=4.88u pd=4.88u $ power-down header as wide as xp2, two in series as in the gain stage
