@@ -196,8 +196,10 @@ Duty run started away from its settled amplitude
 Crystal overdriven
    Nothing in the macro limits the amplitude, so the crystal takes whatever drive balances Rm
    against the amplifier's large-signal negative resistance. The duty bench prints the power in
-   Rm as drive_uw at every corner. The crystal must be rated for that drive level, which is more
-   than many small 50 MHz crystals allow. Limiting the amplitude is later work.
+   Rm as drive_uw at every corner: 202 uW at tt, from 91 uW at ss_cold to 354 uW at ff_hot (CI
+   run of commit a145b6c), above the plan's budget of 300 uW at ff_hot. The crystal must be rated
+   for that drive level, which is more than many small 50 MHz crystals allow. Limiting the
+   amplitude is later work.
 
 Cosimulation ran ahead of a rejected step
    With trapezoidal integration the run bench at tt stopped being judged at 20.95 us: ngspice
