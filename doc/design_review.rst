@@ -146,6 +146,9 @@ bench or row that covers it.
        a driver that drives one inverter).
      - low
      - Every cell read and its reasons corrected; the PMOS halves of the pin switches removed.
+       A later reading against an operating-point run of the kit's rhigh at tt (about 1620 Ω a
+       square at 0.5 um width) corrected three resistances in the squarer, given at 1360 Ω a
+       square.
      - reading of each cell
    * - R3.8
      - The benches repeat the same supply, enable, crystal and load lines.
