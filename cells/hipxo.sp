@@ -13,7 +13,7 @@ xgate gclk clk_raw release vdd vss sg13g2_lgcp_1
 xbclk clk gclk vdd vss sg13g2_buf_4
 xbready ready release vdd vss sg13g2_buf_2
 
-* wire loads
+* wire loads of the nets between blocks; the core's own wiring comes from its extraction
 xwxi xi vss cparasitic c=60f
 xwxo xo vss cparasitic c=60f
 xwpbias pbias vss cparasitic c=40f
