@@ -113,8 +113,8 @@ is under 3 kÎ© at tt, ff_cold and ff_hot, where rneg still keeps more than 580 Î
 drive level exceeds 300 uW at ff_hot, because nothing in the amplifier limits the amplitude
 (see the Crystal section).
 
-The Python model, the counter's Icarus benches, the OpenROAD flow of the counter and two of the
-four planted faults are not built yet, and their rows stand in `signoff/pending`. The pending list
+The Python model, the counter's Icarus benches, the OpenROAD flow of the counter, two of the
+four planted faults and the datasheet are not built yet, and they stand in `signoff/pending`. The pending list
 also holds a tool row: the kit's KLayout deck does not flag two wide Metal2 to Metal5 lines
 0.21 um to 0.24 um apart, so the project's rule script measures that spacing on the core.
 
