@@ -55,3 +55,4 @@ clean:
 include mk/logic.mk
 include mk/layout.mk
 include mk/rules.mk
+include mk/flow.mk
