@@ -1,0 +1,62 @@
+* model: noise of the amplifier seen by the motional arm, the core's input noise, and the kit resistors' noise
+
+.include ../cells/hipxo_core.sp
+.include ../cells/hipxo_bias.sp
+.include ../cells/hipxo_fastbias.sp
+.include ../cells/hipxo_cload.sp
+.include ../cells/hipxo_squarer.sp
+
+vdd vdd 0 {vdd}
+vddcore vddcore 0 {vdd}
+von on 0 {vdd}
+vonb onb 0 0
+vfb fb 0 0
+vfbb fbb 0 {vdd}
+
+* crystal network as in the rneg bench, the motional arm open
+xbias vdd 0 on onb pbias hipxo_bias
+xcore vddcore 0 xi xo pbias on on hipxo_core
+xfast vdd 0 xi xo pbias fb fbb onb hipxo_fastbias
+xcload xi xo 0 hipxo_cload
+xsquarer vdd 0 xi on onb on clk_raw hipxo_squarer
+xflop q qn clk_raw 0 on vdd 0 sg13g2_dfrbp_1
+xwxi xi 0 cparasitic c=60f
+xwxo xo 0 cparasitic c=60f
+c0 xi e 1.5p
+llead xo e 25n
+iarm xi e dc 0 ac 1
+
+* core alone, input through 1 f, output open
+xbiasn vdd 0 on onb pbiasn hipxo_bias
+xcoren vdd 0 xin xon pbiasn on on hipxo_core
+cin xin drive 1
+vin drive 0 dc 0 ac 1
+
+* rf's and rb's resistor types alone, each fed by a test current
+xrppd rp 0 0 rppd w=1u l=15u b=0
+irppd 0 rp dc 0 ac 1
+xrhigh rh 0 0 rhigh w=0.5u l=150u b=0
+irhigh 0 rh dc 0 ac 1
+
+* .noise is run with the sparse solver, since klu breaks it
+.control
+option
+op
+ac lin 1 50meg 50meg
+write model_noise_ac.raw v(rp) v(rh)
+noise v(xi,e) iarm lin 3 49.99meg 50.01meg
+setplot noise1
+write model_noise_arm.raw onoise_spectrum
+noise v(xon) vin dec 10 100 1g
+setplot noise3
+write model_noise_core.raw inoise_spectrum onoise_spectrum
+noise v(rp) irppd lin 3 49.99meg 50.01meg
+setplot noise5
+write model_noise_rppd.raw onoise_spectrum
+noise v(rh) irhigh lin 3 49.99meg 50.01meg
+setplot noise7
+write model_noise_rhigh.raw onoise_spectrum
+rusage time
+.endc
+
+.end
