@@ -56,3 +56,4 @@ include mk/logic.mk
 include mk/layout.mk
 include mk/rules.mk
 include mk/flow.mk
+include mk/datasheet.mk

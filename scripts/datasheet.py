@@ -1,0 +1,595 @@
+#!/usr/bin/env python3
+import argparse
+import csv
+import io
+import json
+import math
+import re
+import sys
+import tomllib
+from dataclasses import dataclass
+from itertools import product
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+from matplotlib.lines import Line2D
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIGS = ("signoff/hipxo.toml", "signoff/hipxo_core.toml")
+CORE = "hipxo_core"
+TYPICAL = "tt"
+MISMATCH_LOG = "runs/duty-mismatch.log"
+LOGIC_BENCHES = ("counter", "flow")
+COLOURS = ("black", "tab:blue", "tab:orange", "tab:green", "tab:red", "tab:purple", "tab:brown")
+VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+
+MODEL_KEYS = ("amplitude_v", "rneg_ohm", "rneg_transistors_ohm", "rm_ohm", "envelope_t_s", "envelope_v",
+              "threshold_v", "t_qualified_s", "pulling_added_pf", "pulling_ppm")
+
+# label, bench, figure, unit, format
+CORNER_FIGURES = (
+    ("Crystal drive level", "duty", "drive_uw", "uW", "{:.0f}"),
+    ("Crystal drive level", "model", "drive_model_uw", "uW", "{:.0f}"),
+    ("Supply current in oscillation", "duty", "idd_ma", "mA", "{:.3f}"),
+    ("Supply current in power-down", "idle", "ipd_ua", "uA", "{:.2g}"),
+    ("Oscillation frequency", "duty", "freq_mhz", "MHz", "{:.4f}"),
+    ("Oscillation frequency", "model", "f_model_mhz", "MHz", "{:.4f}"),
+    ("Pulling by C1", "model", "pulling_c1_ppm_per_pf", "ppm/pF", "{:.2f}"),
+    ("Pulling by C2", "model", "pulling_c2_ppm_per_pf", "ppm/pF", "{:.2f}"),
+    ("Amplitude at xi, peak", "duty", "xi_peak_mv", "mV", "{:.0f}"),
+    ("Amplitude at xi, peak", "model", "xi_steady_mv", "mV", "{:.0f}"),
+    ("Phase noise at 1 kHz, Leeson estimate", "model", "pn_1khz_dbc", "dBc/Hz", "{:.1f}"),
+    ("Phase noise at 1 kHz, white noise only", "model", "pn_1khz_white_dbc", "dBc/Hz", "{:.1f}"),
+)
+DUTY_FIGURES = ("duty_pct", "drive_uw", "idd_ma", "freq_mhz", "xi_peak_mv", "rneg_large_ohm")
+
+
+class DatasheetError(Exception):
+    pass
+
+
+@dataclass
+class Line:
+    config: str
+    name: str
+    about: str
+    limit: str
+    unit: str
+    typical: str
+    worst: str
+    where: str
+    source: str
+    status: str
+
+
+def read_text(path):
+    try:
+        return Path(path).read_text()
+    except OSError as error:
+        raise DatasheetError(f"{path}: {error.strerror}")
+
+
+def number(text, place):
+    try:
+        value = float(text)
+    except ValueError:
+        raise DatasheetError(f"{place}: {text!r} is not a number")
+    if math.isnan(value):
+        raise DatasheetError(f"{place}: the value is nan")
+    return value
+
+
+def short(value, digits=5):
+    return f"{value:.{digits}g}"
+
+
+# configurations
+
+def read_toml(part, root):
+    """The entries of a configuration file, those of its includes first."""
+    try:
+        with open(root / part, "rb") as stream:
+            data = tomllib.load(stream)
+    except OSError as error:
+        raise DatasheetError(f"{part}: {error.strerror}")
+    except tomllib.TOMLDecodeError as error:
+        raise DatasheetError(f"{part}: {error}")
+    include = data.get("include", [])
+    entries = {key: [] for key in ("spec", "corner", "cell")}
+    for name in [include] if isinstance(include, str) else include:
+        for key, found in read_toml(name, root).items():
+            entries[key] += found
+    for key in entries:
+        entries[key] += data.get(key, [])
+    return entries
+
+
+def load_config(path, root=ROOT):
+    config = {"name": Path(path).stem, **read_toml(path, root)}
+    config["corners"] = [corner["name"] for corner in config["corner"]]
+    if TYPICAL not in config["corners"]:
+        raise DatasheetError(f"{path}: no corner named {TYPICAL}")
+    return config
+
+
+def expected_where(spec, corners):
+    if spec.get("samples"):
+        return [f"{corner} sample {index}" for corner in spec.get("corners", [TYPICAL])
+                for index in range(1, spec["samples"] + 1)]
+    names = spec.get("corners", corners)
+    at = spec.get("at", {})
+    if not at:
+        return list(names)
+    choices = [value if isinstance(value, list) else [value] for value in at.values()]
+    return [" ".join([corner] + [f"{key}={value}" for key, value in zip(at, combination)])
+            for corner in names for combination in product(*choices)]
+
+
+def run_folder(where):
+    return where.replace(" ", "_").replace("=", "_")
+
+
+# values.csv
+
+def read_values(path):
+    values = {}
+    try:
+        with open(path, newline="") as stream:
+            lines = list(csv.reader(stream))
+    except OSError as error:
+        raise DatasheetError(f"{path}: {error.strerror}")
+    if not lines or lines[0] != VALUES_HEADER:
+        raise DatasheetError(f"{path}: the header is not {','.join(VALUES_HEADER)}")
+    for index, fields in enumerate(lines[1:], 2):
+        place = f"{path}:{index}"
+        if len(fields) != len(VALUES_HEADER):
+            raise DatasheetError(f"{place}: {len(fields)} fields, not {len(VALUES_HEADER)}")
+        row, where, value, unit, netlist = fields
+        entries = values.setdefault(row, {})
+        if where in entries:
+            raise DatasheetError(f"{place}: row {row} at {where} is given twice")
+        entries[where] = (number(value, place), unit, netlist)
+    return values
+
+
+def margin(spec, value):
+    margins = [value - spec["min"]] if "min" in spec else []
+    margins += [spec["max"] - value] if "max" in spec else []
+    if not margins:
+        raise DatasheetError(f"row {spec['name']} has neither min nor max")
+    return min(margins)
+
+
+def worst(spec, measured):
+    """The (where, value) of measured nearest its limit or furthest beyond it; the first of equals."""
+    return min(measured, key=lambda item: margin(spec, item[1]))
+
+
+def limit_text(spec):
+    if "min" in spec and "max" in spec:
+        return f"{spec['min']:g} to {spec['max']:g}"
+    return f"at least {spec['min']:g}" if "min" in spec else f"at most {spec['max']:g}"
+
+
+def description(spec):
+    return re.sub(r"\s*\([^()]*\)$", "", spec.get("about", spec["name"])).strip()
+
+
+def characteristics(config, values, source):
+    """One Line for each [[spec]] row of config, from values as read_values gives them.
+
+    source(spec, measured) names where the row's figure comes from.
+    """
+    values = dict(values)
+    lines, absent = [], []
+    for spec in config["spec"]:
+        name = spec["name"]
+        measured = values.pop(name, {})
+        expected = expected_where(spec, config["corners"])
+        common = dict(config=config["name"], name=name, about=description(spec), limit=limit_text(spec),
+                      unit=spec.get("unit", ""))
+        if not measured:
+            if not spec.get("stretch"):
+                absent.append(name)
+                continue
+            lines.append(Line(**common, typical="none", worst="none", where="none",
+                              source=source(spec, None), status="stretch, not measured"))
+            continue
+
+        missing = [where for where in expected if where not in measured]
+        if missing:
+            raise DatasheetError(f"{config['name']}: row {name} has no value at {', '.join(missing)}")
+        extra = [where for where in measured if where not in expected]
+        if extra:
+            raise DatasheetError(f"{config['name']}: row {name} has a value at {', '.join(extra)}, "
+                                 "which its configuration does not ask for")
+        units = {unit for _, unit, _ in measured.values()}
+        if units != {common["unit"]}:
+            raise DatasheetError(f"{config['name']}: row {name} is in {', '.join(sorted(units))}, "
+                                 f"not {common['unit']}")
+
+        ordered = [(where, measured[where][0]) for where in expected]
+        typical = [value for where, value in ordered if where == TYPICAL or where.startswith(TYPICAL + " ")]
+        where, value = worst(spec, ordered)
+        met = margin(spec, value) >= 0
+        status = "met" if met else "missed"
+        if len(typical) > 1:
+            typical = f"{short(min(typical))} to {short(max(typical))}"
+        else:
+            typical = short(typical[0]) if typical else f"none at {TYPICAL}"
+        lines.append(Line(**common, typical=typical,
+                          worst=short(value), where=where, source=source(spec, measured),
+                          status=f"stretch, {status}" if spec.get("stretch") else status))
+    if absent:
+        raise DatasheetError(f"{config['name']}: no value for rows {', '.join(absent)}")
+    if values:
+        raise DatasheetError(f"{config['name']}: values.csv holds rows {', '.join(values)}, "
+                             "which its configuration does not have")
+    return lines
+
+
+def source_labels(config, spec_folder):
+    """source(spec, measured) for characteristics(), from the configuration and the benches' run folders."""
+    extracted = any(cell.get("name") == CORE and cell.get("extracted") for cell in config["cell"])
+
+    def source(spec, measured):
+        bench = spec["figure"].split(".")[0]
+        if config["name"] == CORE:
+            if measured and any(netlist != "layout" for _, _, netlist in measured.values()):
+                raise DatasheetError(f"{CORE}: row {spec['name']} was not simulated on the layout's extraction")
+            return "extracted core"
+        if bench == "model":
+            return "model"
+        if bench in LOGIC_BENCHES:
+            return "logic"
+        if not measured:
+            return "none"
+        cells = spec_folder / bench / run_folder(next(iter(measured))) / "cells.spice"
+        if not re.search(rf"^\.subckt\s+{CORE}\s", read_text(cells), re.M | re.I):
+            return "schematic blocks"
+        return "extracted core with schematic blocks" if extracted else "schematic"
+    return source
+
+
+# bench logs
+
+def read_figures(path):
+    """Every 'name = number' line of a post.log or command.log; any other line is an error."""
+    figures = {}
+    for index, text in enumerate(read_text(path).splitlines(), 1):
+        if not text.strip():
+            continue
+        match = re.fullmatch(r"([A-Za-z_]\w*) = (\S+)", text.strip())
+        if not match:
+            raise DatasheetError(f"{path}:{index}: not a 'name = number' line: {text.strip()!r}")
+        name, value = match.groups()
+        if name in figures:
+            raise DatasheetError(f"{path}:{index}: {name} is printed twice")
+        figures[name] = number(value, f"{path}:{index}")
+    return figures
+
+
+def read_printed(path, name):
+    """The one value that ngspice printed as 'name = number' in a run.log."""
+    found = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", read_text(path), re.M)
+    if len(found) != 1:
+        raise DatasheetError(f"{path}: {name} is printed {len(found)} times, not once")
+    return number(found[0], f"{path}: {name}")
+
+
+def need(figures, names, path):
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise DatasheetError(f"{path}: no {', '.join(missing)}")
+    return figures
+
+
+def read_model(path):
+    try:
+        model = json.loads(read_text(path))
+    except ValueError as error:
+        raise DatasheetError(f"{path}: {error}")
+    need(model, MODEL_KEYS, path)
+    for first, second in (("amplitude_v", "rneg_ohm"), ("envelope_t_s", "envelope_v")):
+        if not model[first] or len(model[first]) != len(model[second]):
+            raise DatasheetError(f"{path}: {first} and {second} are empty or differ in length")
+    curves = model["pulling_ppm"]
+    if len(curves) != 2 or any(len(curve) != len(model["pulling_added_pf"]) for curve in curves):
+        raise DatasheetError(f"{path}: pulling_ppm is not two curves (C1 and C2) over pulling_added_pf")
+    return model
+
+
+def read_mismatch_log(path):
+    """The duty cycle's range and sigma over each corner's samples in the log of make duty-mismatch,
+    with its nominal figures and the number of samples that the duty_mismatch row counted."""
+    nominal, spread, count, seen = {}, {}, None, set()
+    for index, text in enumerate(read_text(path).splitlines(), 1):
+        place = f"{path}:{index}"
+        if re.match(r"duty \w+( mismatch)?: ", text) and text.split(":")[0] in seen:
+            raise DatasheetError(f"{place}: {text.split(':')[0]} is given twice")
+        seen.add(text.split(":")[0])
+        if match := re.fullmatch(r"duty (\w+) mismatch: (.+)", text):
+            ranges = [re.fullmatch(r"(\w+)=(\S+?)\.\.(\S+)\(sigma (\S+)\)", item)
+                      for item in match.group(2).split(", ")]
+            if not all(ranges):
+                raise DatasheetError(f"{place}: unreadable ranges")
+            ranges = [found.groups() for found in ranges]
+            items = {name: tuple(number(value, place) for value in values) for name, *values in ranges}
+            spread[match.group(1)] = need(items, ["duty_pct"], place)["duty_pct"]
+        elif match := re.fullmatch(r"duty (\w+): (.+)", text):
+            pairs = match.group(2).split(", ")
+            items = dict(pair.split("=", 1) for pair in pairs if pair.count("=") == 1)
+            if len(items) != len(pairs):
+                raise DatasheetError(f"{place}: unreadable figures")
+            nominal[match.group(1)] = need({name: number(value, place) for name, value in items.items()},
+                                           ["duty_pct"], place)["duty_pct"]
+        elif match := re.fullmatch(r"row duty_mismatch, .*; (\d+) values from \S+ to \S+", text):
+            count = int(match.group(1))
+        elif not re.fullmatch(r"row \w+, .*|Not a sign-off\. .*|\s*", text):
+            raise DatasheetError(f"{place}: unexpected line {text!r}")
+    if count is None:
+        raise DatasheetError(f"{path}: no line for the duty_mismatch row")
+    return nominal, spread, count
+
+
+# per-corner figures
+
+def corner_figures(spec_folder, corners):
+    figures = {}
+    for corner in corners:
+        duty_log = spec_folder / "duty" / corner / "post.log"
+        model_folder = spec_folder / "model" / corner
+        figures[corner] = {
+            "duty": need(read_figures(duty_log), DUTY_FIGURES, duty_log),
+            "idle": {"ipd_ua": read_printed(spec_folder / "idle" / corner / "run.log", "ipd_ua")},
+            "model": read_figures(model_folder / "command.log"),
+            "curves": read_model(model_folder / "model.json"),
+        }
+        names = [figure for _, bench, figure, _, _ in CORNER_FIGURES if bench == "model"]
+        need(figures[corner]["model"], names, model_folder / "command.log")
+    return figures
+
+
+# reStructuredText
+
+def escape(text):
+    text = re.sub(r"([\\*`|])", r"\\\1", text)
+    text = re.sub(r"_(?=\W|$)", r"\\_", text)
+
+    # a cell of punctuation alone, such as %, would read as a section underline
+    return "\\" + text if re.fullmatch(r"[^\w\s\\]+", text) else text
+
+
+def list_table(title, widths, header, rows):
+    out = [f".. list-table:: {title}", "   :header-rows: 1", f"   :widths: {' '.join(map(str, widths))}", ""]
+    for cells in [header] + rows:
+        out += [f"   {'*' if index == 0 else ' '} - {cell}" for index, cell in enumerate(cells)]
+    return out + [""]
+
+
+def figure(name, alt, caption):
+    return [f".. figure:: {name}", f"   :alt: {alt}", "", f"   {caption}", ""]
+
+
+def render_rst(run, lines, figures, corners):
+    run_text = escape(run)
+    out = [f".. generated by scripts/datasheet.py from the sign-off run {run}.",
+           "   Do not edit it by hand, rerun make datasheet.", ""]
+    out += [f"The figures below come from the sign-off run {run_text}. The typical figure is the one at "
+            f"{TYPICAL}, or the range over the {TYPICAL} samples or conditions, and the worst one is the figure "
+            "nearest its limit or furthest beyond it.", ""]
+    rows = [[f"``{line.name}``", escape(line.about), escape(line.limit), escape(line.unit), line.typical,
+             line.worst, escape(line.where), line.source, line.status] for line in lines]
+    out += list_table("Electrical characteristics", [8, 34, 8, 6, 7, 7, 8, 12, 7],
+                      ["Row", "Description", "Limit", "Unit", "Typical", "Worst", "Where", "Source", "Status"],
+                      rows)
+
+    out += ["The second table gives figures that no row holds, at each corner. Supply currents are those of "
+            "the whole macro, and the phase noise is an estimate.", ""]
+    rows = []
+    for label, bench, name, unit, form in CORNER_FIGURES:
+        source = "model" if bench == "model" else f"{bench} bench"
+        rows.append([escape(label), source, escape(unit)] + [form.format(figures[corner][bench][name])
+                                                              for corner in corners])
+    out += list_table("Figures at each corner", [26, 10, 8] + [8] * len(corners),
+                      ["Figure", "Source", "Unit"] + corners, rows)
+
+    out += figure("datasheet_rneg.png", "Negative resistance against amplitude at xi",
+                  "Negative resistance against the peak amplitude at xi. Lines are the model, crosses the "
+                  "transistors' small-signal figure and dots the settled point of the duty bench, against "
+                  f"-Rm (run {run_text}).")
+    out += figure("datasheet_startup.png", "Start-up envelope",
+                  "Start-up envelope at xi from the crystal's thermal amplitude to the squarer's threshold, "
+                  f"with the clock qualified 1024 cycles later (model, run {run_text}).")
+    out += figure("datasheet_pulling.png", "Pulling by C1 and C2",
+                  f"Frequency change against capacitance added to C1 or C2 (model, run {run_text}).")
+    out += figure("datasheet_duty.png", "Duty cycle at the corners and under mismatch",
+                  "Duty cycle at each corner, with the range of its 20 mismatch samples from make "
+                  f"duty-mismatch and the {TYPICAL} samples of the sign-off (run {run_text}).")
+    return "\n".join(out).rstrip() + "\n"
+
+
+# plots
+
+def style():
+    plt.rcdefaults()
+    plt.rcParams.update({"font.family": "DejaVu Sans", "font.size": 8, "axes.grid": True,
+                         "grid.color": "0.88", "grid.linewidth": 0.6, "lines.linewidth": 1.2,
+                         "legend.fontsize": 7, "legend.frameon": False, "savefig.dpi": 100})
+
+
+def canvas(run, columns=1):
+    figure, axes = plt.subplots(1, columns, figsize=(6.4, 3.6), layout="constrained", sharey=columns > 1)
+    figure.get_layout_engine().set(rect=(0, 0.03, 1, 0.97))
+    figure.text(0.995, 0.005, f"run {run}", ha="right", va="bottom", fontsize=6, color="0.5")
+    return figure, axes
+
+
+def png(figure, run):
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png", dpi=100, metadata={
+        "Software": None, "Comment": f"generated by scripts/datasheet.py from the sign-off run {run}"})
+    plt.close(figure)
+    return buffer.getvalue()
+
+
+def plot_rneg(run, figures, corners, colours):
+    figure, axes = canvas(run)
+    for corner in corners:
+        curves, duty = figures[corner]["curves"], figures[corner]["duty"]
+        amplitude = [1e3 * value for value in curves["amplitude_v"]]
+        axes.plot(amplitude, curves["rneg_ohm"], color=colours[corner], marker=".", markersize=4, label=corner)
+        axes.plot(min(amplitude), curves["rneg_transistors_ohm"], "x", color=colours[corner], markersize=7)
+        axes.plot(duty["xi_peak_mv"], duty["rneg_large_ohm"], "o", color=colours[corner], markersize=5)
+    rm = {figures[corner]["curves"]["rm_ohm"] for corner in corners}
+    if len(rm) != 1:
+        raise DatasheetError(f"the model's Rm differs between corners: {sorted(rm)}")
+    axes.axhline(-rm.pop(), color="0.3", linestyle="--", linewidth=1)
+    axes.set_xscale("log")
+    axes.set_xlabel("peak amplitude at xi (mV)")
+    axes.set_ylabel("Rneg (Ω)")
+    marks = [Line2D([], [], color="0.3", marker="x", linestyle="none", label="transistors, small signal"),
+             Line2D([], [], color="0.3", marker="o", linestyle="none", label="duty bench, settled"),
+             Line2D([], [], color="0.3", linestyle="--", label="−Rm")]
+    first = axes.legend(loc="upper left", ncols=2)
+    axes.add_artist(first)
+    axes.legend(handles=marks, loc="center left")
+    return png(figure, run)
+
+
+def plot_startup(run, figures, corners, colours):
+    figure, axes = canvas(run)
+    for corner in corners:
+        curves = figures[corner]["curves"]
+        time = [1e6 * value for value in curves["envelope_t_s"]]
+        qualified = 1e6 * curves["t_qualified_s"]
+        threshold = curves["threshold_v"]
+        axes.plot(time, curves["envelope_v"], color=colours[corner], label=corner)
+        axes.plot([time[-1], qualified], [threshold, threshold], color=colours[corner], linestyle=":")
+        axes.plot(qualified, threshold, "|", color=colours[corner], markersize=10, markeredgewidth=1.5)
+    axes.set_yscale("log")
+    axes.set_xlim(left=0)
+    axes.set_ylim(top=0.2)
+    axes.set_xlabel("time from enable (us)")
+    axes.set_ylabel("peak amplitude at xi (V)")
+    marks = [Line2D([], [], color="0.3", linestyle=":", label="squarer threshold, counting"),
+             Line2D([], [], color="0.3", marker="|", markersize=10, linestyle="none", label="clock qualified")]
+    first = axes.legend(loc="upper left")
+    axes.add_artist(first)
+    axes.legend(handles=marks, loc="lower right")
+    return png(figure, run)
+
+
+def plot_pulling(run, figures, corners, colours):
+    figure, panels = canvas(run, 2)
+    for index, (axes, capacitor) in enumerate(zip(panels, ("C1", "C2"))):
+        for corner in corners:
+            curves = figures[corner]["curves"]
+            axes.plot(curves["pulling_added_pf"], curves["pulling_ppm"][index], color=colours[corner],
+                      marker=".", markersize=4, label=corner)
+        axes.axhline(0, color="0.5", linewidth=0.8)
+        axes.set_xlabel(f"capacitance added to {capacitor} (pF)")
+    panels[0].set_ylabel("frequency change (ppm)")
+    panels[1].legend(loc="best")
+    return png(figure, run)
+
+
+def plot_duty(run, duty, samples, spread, corners, colours, limits):
+    figure, axes = canvas(run)
+    for position, corner in enumerate(corners):
+        low, high, _ = spread[corner]
+        axes.plot([position, position], [low, high], color=colours[corner], linewidth=5, alpha=0.35,
+                  solid_capstyle="butt")
+        axes.plot(position, duty[corner], "o", color=colours[corner], markersize=6)
+        if corner == TYPICAL:
+            offsets = [position + 0.18 + 0.01 * (index % 5) for index in range(len(samples))]
+            axes.plot(offsets, samples, ".", color=colours[corner], markersize=3)
+    for limit in limits:
+        axes.axhline(limit, color="tab:red", linestyle="--", linewidth=1)
+    axes.set_xticks(range(len(corners)), corners)
+    axes.set_xlim(-0.6, len(corners) - 0.4)
+    axes.set_ylim(limits[0] - 1, limits[1] + 1)
+    axes.set_ylabel("duty cycle (%)")
+    marks = [Line2D([], [], color="0.3", marker="o", linestyle="none", label="corner"),
+             Line2D([], [], color="0.3", linewidth=5, alpha=0.35, label="range of 20 mismatch samples"),
+             Line2D([], [], color="0.3", marker=".", linestyle="none", label=f"{TYPICAL} samples of the sign-off"),
+             Line2D([], [], color="tab:red", linestyle="--", label="limits")]
+    axes.legend(handles=marks, loc="upper center", bbox_to_anchor=(0.5, 0.89), ncols=2)
+    return png(figure, run)
+
+
+# the whole datasheet
+
+def build(run, signoff, root=ROOT):
+    configs = [load_config(path, root) for path in CONFIGS]
+    lines = []
+    for config in configs:
+        spec_folder = signoff / config["name"] / "spec"
+        values = read_values(spec_folder / "values.csv")
+        lines += characteristics(config, values, source_labels(config, spec_folder))
+
+    main = configs[0]
+    spec_folder = signoff / main["name"] / "spec"
+    corners = main["corners"]
+    figures = corner_figures(spec_folder, corners)
+    colours = dict(zip(corners, COLOURS))
+    if len(colours) < len(corners):
+        raise DatasheetError(f"{len(corners)} corners, and colours for only {len(COLOURS)}")
+
+    values = read_values(spec_folder / "values.csv")
+    duty_rows = {spec["name"]: spec for spec in main["spec"] if spec["name"] in ("duty", "duty_mismatch")}
+    if len(duty_rows) != 2:
+        raise DatasheetError(f"{main['name']}: the rows duty and duty_mismatch are needed for the duty plot")
+    duty = {corner: values["duty"][corner][0] for corner in corners}
+    samples = [values["duty_mismatch"][where][0] for where in expected_where(duty_rows["duty_mismatch"], corners)]
+    limits = (duty_rows["duty"]["min"], duty_rows["duty"]["max"])
+
+    log = root / MISMATCH_LOG
+    nominal, spread, count = read_mismatch_log(log)
+    missing = [corner for corner in corners if corner not in spread or corner not in nominal]
+    if missing:
+        raise DatasheetError(f"{log}: no samples at {', '.join(missing)}")
+    if count != 20 * len(corners):
+        raise DatasheetError(f"{log}: {count} samples, not 20 at each of {len(corners)} corners")
+    for corner in corners:
+        if not math.isclose(nominal[corner], duty[corner], rel_tol=2e-4):
+            raise DatasheetError(f"{log}: duty at {corner} is {nominal[corner]:g}, the run's is {duty[corner]:g}; "
+                                 "rerun make duty-mismatch")
+        if not math.isclose(figures[corner]["duty"]["duty_pct"], duty[corner], rel_tol=1e-9):
+            raise DatasheetError(f"{spec_folder}/duty/{corner}/post.log disagrees with values.csv on duty_pct")
+
+    style()
+    pictures = {
+        "datasheet_rneg.png": plot_rneg(run, figures, corners, colours),
+        "datasheet_startup.png": plot_startup(run, figures, corners, colours),
+        "datasheet_pulling.png": plot_pulling(run, figures, corners, colours),
+        "datasheet_duty.png": plot_duty(run, duty, samples, spread, corners, colours, limits),
+    }
+    return render_rst(run, lines, figures, corners), pictures
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Characteristics table and plots of the datasheet")
+    parser.add_argument("--run", required=True, help="the sign-off run, as the datasheet names it (CI of COMMIT)")
+    parser.add_argument("--signoff", type=Path, default=Path("build/signoff"), help="folder of the sign-off runs")
+    parser.add_argument("--out", type=Path, default=Path("doc"), help="folder for characteristics.rst and the PNGs")
+    args = parser.parse_args()
+
+    text, pictures = build(args.run, args.signoff)
+    args.out.mkdir(parents=True, exist_ok=True)
+    (args.out / "characteristics.rst").write_text(text)
+    for name, data in pictures.items():
+        (args.out / name).write_bytes(data)
+    for name in ["characteristics.rst", *pictures]:
+        print(f"wrote {args.out / name}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except DatasheetError as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        sys.exit(1)
