@@ -25,20 +25,19 @@ def number(metrics, key, path):
     return value
 
 
-def corners_read(log):
+def read_text(path):
     try:
-        text = log.read_text()
+        return path.read_text()
     except OSError as error:
-        raise ReportError(f"{log}: {error}")
-    return set(re.findall(r"^read_liberty -corner (\S+) ", text, re.M))
+        raise ReportError(f"{path}: {error}")
+
+
+def corners_read(log):
+    return set(re.findall(r"^read_liberty -corner (\S+) ", read_text(log), re.M))
 
 
 def violations_listed(report):
-    try:
-        text = report.read_text()
-    except OSError as error:
-        raise ReportError(f"{report}: {error}")
-    return len(re.findall(r"^\s*violation type:", text, re.M))
+    return len(re.findall(r"^\s*violation type:", read_text(report), re.M))
 
 
 def main():
