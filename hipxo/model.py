@@ -52,7 +52,7 @@ def read_crystal(path):
     return Crystal(**values)
 
 
-# TICF at low frequency, equations (3), (4), (9), (12) and (13)
+# TICF at low frequency, equations (3), (4), (9) and (12)
 
 def center_input_impedance(gm2, ro2, rf):
     return (ro2 + rf) / (gm2 * ro2)
@@ -71,10 +71,6 @@ def ticf_transconductance(gm2, rf, gm3):
     return (gm2 * rf - 1) * gm3
 
 
-def output_resistance(rop3, ron3):
-    return rop3 * ron3 / (rop3 + ron3)
-
-
 # TICF at the oscillation frequency
 
 @dataclass(frozen=True)
@@ -84,8 +80,8 @@ class Ticf:
     gm1, gm2 and gm3 are the stages' transconductances (current drawn from the stage's output
     per volt at its input), ya and yb the admittances from nodes a and b to ground (output
     conductance and node capacitance), yf that of RF and CF between a and b. y_in and y_out
-    are the core's pin admittances at xi and xo, and y_bias that of the self-bias resistor from
-    xo to xi.
+    are the core's pin admittances at xi and xo, y_out holding stage 3's output resistance of
+    equation (13), and y_bias that of the self-bias resistor from xo to xi.
     """
     gm1: complex
     gm2: complex

@@ -195,6 +195,7 @@ def run():
     rneg_model = model.negative_resistance(W, y_amplifier, y_load, crystal)
     show("av1", abs(model.stage1_gain(core)))
     show("av2", abs(model.stage2_gain(core)))
+    show("gm_eq12_ms", model.ticf_transconductance(low.gm2.real, 1 / low.yf.real, low.gm3.real) * 1e3)
     show("gm_model_ms", abs(gm) * 1e3)
     show("gm_model_lag_deg", -np.degrees(np.angle(gm)))
     show("rneg_model_ohm", rneg_model)

@@ -36,11 +36,6 @@ def test_worked_example_with_admittances():
     assert abs(model.stage1_gain(loaded)) < abs(model.stage1_gain(example)) * 0.97
 
 
-def test_output_resistance():
-    assert model.output_resistance(10e3, 5e3) == pytest.approx(10e3 / 3)
-    assert model.output_resistance(5e3, 10e3) == pytest.approx(10e3 / 3)
-
-
 def test_cf_pole_lags_gm():
     base = dict(gm1=2.5e-3, gm2=2.5e-3, gm3=7.5e-3, ya=1e-4, yb=1e-4, y_in=0, y_out=0, y_bias=0)
     plain = model.Ticf(yf=1 / 4e3, **base)
