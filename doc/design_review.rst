@@ -1,8 +1,9 @@
 Design review
 =============
 
-The findings of the plan's review, the cases of its second review and those of the review of
-the whole circuit, in the terms of this design. Each row names the case that failed on paper, the answer in the circuit or logic, and the
+The findings of the plan's review, the cases of its second review, those of the review of the
+whole circuit and those met while building the model, the counter's benches and its flow, in
+the terms of this design. Each row names the case that failed on paper, the answer in the circuit or logic, and the
 bench or row that covers it.
 
 .. list-table::
@@ -170,6 +171,63 @@ bench or row that covers it.
      - moderate (layout)
      - xi enters at the left edge of the core and xo at the right.
      - xi_xo_ff beside rneg on the extracted core
+   * - R4.1
+     - A model with a real Gm bounds |Rneg| at 1/(2ωC0(1 + C0/CL)), about 893 Ω, while the
+       transistors reach −1245 Ω at tt with Gm lagging by 20° to 28°, so model_agreement fails.
+     - serious
+     - The model takes the admittances of the drawn core at xi, a, b and xo at 50 MHz, so its
+       Gm carries CF's pole and the stages' own poles (equations 4, 9 and 10 of A Novel Triple
+       Inverter Design for CMOS Clocks and Oscillators, written with admittances). It agrees
+       within 2.5% at every corner.
+     - model_agreement row
+   * - R4.2
+     - A describing function taken with xo held at its bias never limits: |Rneg| stays above Rm
+       up to 600 mV at xi, and the steady amplitude lies outside the drive's range.
+     - serious
+     - The model bench drives xo at the ratio and phase to xi that the network gives at
+       |Rneg| = Rm.
+     - xi_steady_mv of the model bench beside xi_peak_mv of the duty bench
+   * - R4.3
+     - A dead amplifier gives no start-up time, and a bench that stops there reports no figure
+       that a fault could fail.
+     - moderate
+     - With |Rneg| at or under Rm the model bench prints the rows it can and an infinite
+       enable-to-clock time, which signoff reads as no value and fails.
+     - fault bias_resistor_decade on the enable_to_clock row
+   * - R4.4
+     - The Leeson estimate at 1 kHz is −85 dBc/Hz to −92 dBc/Hz against the stretch row's
+       −135 dBc/Hz: the TICF's input noise gives a noise factor of 31 dB to 34 dB, and its
+       flicker corner lies at 8 MHz to 20 MHz.
+     - low (stretch row)
+     - None in this design. Gm comes from the gain of stages one and two, so the input noise is
+       that of a 2.5 mS inverter and RF, not of a 72 mS one. The estimate takes the flicker
+       term in full, as Leeson's formula does, and the white-noise figure is printed beside it.
+     - leeson row, printed; leeson_estimate in the pending list
+   * - R4.5
+     - The transistor benches read the frequency about 330 ppm low (trapezoidal integration at
+       a 0.2 ns ceiling), so a datasheet frequency or pulling figure from them would be the
+       integrator's.
+     - low
+     - The datasheet gives the model's frequency and pulling beside the duty bench's frequency.
+       The clock row keeps the transistor figure, which errs towards its lower limit.
+     - f_model_mhz, pulling_c1_ppm_per_pf and pulling_c2_ppm_per_pf of the model bench
+   * - R4.6
+     - The counter's en and rst_n are asynchronous to clk, and released drives the gate's
+       latch on the same clk. Unconstrained, the flow times en as data and may miss the latch's
+       hold.
+     - moderate
+     - en and rst_n are bounded to one period with no hold check, since en passes two flops
+       and the release of rst_n changes only the first. released has half a period for the
+       latch's setup and must hold 0.2 ns past the clock edge.
+     - flow_setup and flow_hold rows
+   * - R4.7
+     - The model bench, its fault and the flow push the ngspice CPU time of CI past 120
+       core-minutes (116.2 before them).
+     - serious
+     - The idle bench reads the power-down current at a 20 ns step ceiling, the same figure
+       within 0.1% in a sixth of the time. The model bench runs in about 25 s a corner, and
+       its fault stops after the small-signal runs.
+     - .ci/run prints the ngspice CPU sum
 
 The crossings of the specification's ranges (slow transistors at 1.08 V with bcs passives at
 −40 C and 85 C, fast transistors at 1.08 V and 85 C with bcs passives, fast transistors at

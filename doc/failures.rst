@@ -242,3 +242,36 @@ Transient benches too slow
    transistors, not the solver. The transient benches then set a 1 ns step ceiling and reltol
    of 1e-3, which lets the step follow the edges, until the crystal's damping set the ceilings
    that they have now.
+
+Model without limiting at the output
+   The model's first large-signal bench drove xi alone and held xo at its bias through 1 F.
+   Its describing function then kept |Rneg| above Rm up to 600 mV at xi, where the transistors
+   settle at 264 mV at tt, because in oscillation xo swings about 1.8 times as far as xi and stage
+   three limits there. The bench now drives xo too, at the ratio and phase to xi that the
+   crystal network gives where |Rneg| has fallen to Rm, and takes the small-signal output
+   admittance out of the current into xo. The model's steady amplitude is 195 mV to 258 mV.
+
+Output drive through 1 F slowed the model bench
+   Driving xo through 10 Ω and a 1 F coupling capacitor needed gmin stepping at the operating
+   point, and one transient of 120 ns ran for minutes. xo is now driven directly through 10 Ω
+   from a source whose DC level is the core's bias from the model's AC deck, and the seven
+   amplitudes take about 7 s at tt.
+
+Noise plots renumbered by one-point sweeps
+   A .noise run over a single frequency writes a spectrum plot and no integrated plot, so the
+   plots after it were named one off and the deck wrote the wrong spectrum. Every noise run in
+   the model's deck now sweeps three points, and the bench checks the solver and the resistor
+   noise before it reads a figure.
+
+Pulling read from a coarse describing function
+   The first pulling figures came from the model's small-signal Gm, and then from its
+   describing function interpolated linearly on log amplitude. Both gave C1 pulling of either
+   sign, which moved by 1.5 ppm per pF when the amplitude grid changed from eight to seven
+   points. The steady amplitude is now found again for each added capacitance, the describing
+   function is interpolated by monotone cubics, and the steps are 1 pF, which give −0.4 to
+   −1.3 ppm per pF of C1 and −4.4 to −5.3 ppm per pF of C2 over the corners.
+
+Flow core off the row grid
+   The counter's first core area in the OpenROAD flow started at y = 17.01 um, off the 3.78 um
+   row grid. The floorplan only warned and moved it to 18.9 um, which left 98.28 um of core
+   under the 100 um that the power grid needs. The core now starts on the grid, with 27 rows.

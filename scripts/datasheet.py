@@ -407,8 +407,9 @@ def render_rst(run, lines, figures, corners):
     out += figure("datasheet_pulling.png", "Pulling by C1 and C2",
                   f"Frequency change against capacitance added to C1 or C2 (model, run {run_text}).")
     out += figure("datasheet_duty.png", "Duty cycle at the corners and under mismatch",
-                  "Duty cycle at each corner, with the range of its 20 mismatch samples from make "
-                  f"duty-mismatch and the {TYPICAL} samples of the sign-off (run {run_text}).")
+                  "Duty cycle at each corner, with the range of its 20 mismatch samples in "
+                  f"{MISMATCH_LOG} (make duty-mismatch) and the {TYPICAL} samples of the sign-off "
+                  f"(run {run_text}).")
     return "\n".join(out).rstrip() + "\n"
 
 
