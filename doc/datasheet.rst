@@ -97,7 +97,7 @@ counter is reset. The supply current is leakage only.
 When ``en`` rises, the constant-gm reference starts and the fast-bias pulse (fb, 0.5 us to
 0.8 us) ties xi and xo to a replica of the amplifier's trip point while stage three is off. When
 fb ends, stage three turns on and the self-bias resistor RB takes over. The crystal then starts
-from its thermal motion and its amplitude grows with a time constant of 2·Lm/(|Rneg| − Rm),
+from its thermal motion and its amplitude grows with a time constant of 2·Lm/(\|Rneg\| − Rm),
 about 6 us. The squarer gives no edge below about 37 mV at xi, so the counter starts only on an
 oscillation that has grown past that level. After 1024 counted rising edges of ``clk_raw`` and
 its synchroniser, ``release`` rises and the clock gate passes whole pulses to ``clk``.
@@ -145,7 +145,7 @@ is smaller than the series-resonance formula gives for the loads alone (−1.8 p
 
 The phase noise is an estimate. ngspice has no periodic noise analysis and its devices are
 silent in transient, so Leeson's formula is fed from a .noise run: the amplifier's noise seen by
-the motional arm gives a noise factor of 31 dB to 34 dB, the core's input noise has a flicker
+the motional arm gives a noise factor of 31 dB to 33 dB, the core's input noise has a flicker
 corner in the megahertz range, and the loaded Q is that of the crystal. The flicker term, taken in
 full as Leeson's formula does, sets the estimate at 1 kHz, about 40 dB above the white-noise-only
 figure beside it. The estimate misses the stretch row of −135 dBc/Hz.

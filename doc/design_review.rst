@@ -172,7 +172,7 @@ bench or row that covers it.
      - xi enters at the left edge of the core and xo at the right.
      - xi_xo_ff beside rneg on the extracted core
    * - R4.1
-     - A model with a real Gm bounds |Rneg| at 1/(2ωC0(1 + C0/CL)), about 893 Ω, while the
+     - A model with a real Gm bounds \|Rneg\| at 1/(2ωC0(1 + C0/CL)), about 893 Ω, while the
        transistors reach −1245 Ω at tt with Gm lagging by 20° to 28°, so model_agreement fails.
      - serious
      - The model takes the admittances of the drawn core at xi, a, b and xo at 50 MHz, so its
@@ -181,22 +181,22 @@ bench or row that covers it.
        within 2.5% at every corner.
      - model_agreement row
    * - R4.2
-     - A describing function taken with xo held at its bias never limits: |Rneg| stays above Rm
+     - A describing function taken with xo held at its bias never limits: \|Rneg\| stays above Rm
        up to 600 mV at xi, and the steady amplitude lies outside the drive's range.
      - serious
      - The model bench drives xo at the ratio and phase to xi that the network gives at
-       |Rneg| = Rm.
+       \|Rneg\| = Rm.
      - xi_steady_mv of the model bench beside xi_peak_mv of the duty bench
    * - R4.3
      - A dead amplifier gives no start-up time, and a bench that stops there reports no figure
        that a fault could fail.
      - moderate
-     - With |Rneg| at or under Rm the model bench prints the rows it can and an infinite
+     - With \|Rneg\| at or under Rm the model bench prints the rows it can and an infinite
        enable-to-clock time, which signoff reads as no value and fails.
      - fault bias_resistor_decade on the enable_to_clock row
    * - R4.4
      - The Leeson estimate at 1 kHz is −85 dBc/Hz to −92 dBc/Hz against the stretch row's
-       −135 dBc/Hz: the TICF's input noise gives a noise factor of 31 dB to 34 dB, and its
+       −135 dBc/Hz: the TICF's input noise gives a noise factor of 31 dB to 33 dB, and its
        flicker corner lies at 8 MHz to 20 MHz.
      - low (stretch row)
      - None in this design. Gm comes from the gain of stages one and two, so the input noise is
@@ -222,11 +222,14 @@ bench or row that covers it.
      - flow_setup and flow_hold rows
    * - R4.7
      - The model bench, its fault and the flow push the ngspice CPU time of CI past 120
-       core-minutes (116.2 before them).
+       core-minutes (116.2 before them, 122.1 in the first clean-clone CI with them).
      - serious
      - The idle bench reads the power-down current at a 20 ns step ceiling, the same figure
-       within 0.1% in a sixth of the time. The model bench runs in about 25 s a corner, and
-       its fault stops after the small-signal runs.
+       within 0.1% in a sixth of the time. The model bench runs in about 20 s a corner, and
+       its fault stops after the small-signal runs. CI leaves two cores to the flow and the
+       post scripts. The clean-clone CI of 9e0a56f took 118.7 core-minutes, so the margin is
+       thin: looser tolerances in the grow bench stopped on a time step too small, and a
+       0.25 ns ceiling in the duty bench saved no time.
      - .ci/run prints the ngspice CPU sum
 
 The crossings of the specification's ranges (slow transistors at 1.08 V with bcs passives at

@@ -245,10 +245,10 @@ Transient benches too slow
 
 Model without limiting at the output
    The model's first large-signal bench drove xi alone and held xo at its bias through 1 F.
-   Its describing function then kept |Rneg| above Rm up to 600 mV at xi, where the transistors
+   Its describing function then kept \|Rneg\| above Rm up to 600 mV at xi, where the transistors
    settle at 264 mV at tt, because in oscillation xo swings about 1.8 times as far as xi and stage
    three limits there. The bench now drives xo too, at the ratio and phase to xi that the
-   crystal network gives where |Rneg| has fallen to Rm, and takes the small-signal output
+   crystal network gives where \|Rneg\| has fallen to Rm, and takes the small-signal output
    admittance out of the current into xo. The model's steady amplitude is 195 mV to 258 mV.
 
 Output drive through 1 F slowed the model bench
@@ -275,3 +275,11 @@ Flow core off the row grid
    The counter's first core area in the OpenROAD flow started at y = 17.01 um, off the 3.78 um
    row grid. The floorplan only warned and moved it to 18.9 um, which left 98.28 um of core
    under the 100 um that the power grid needs. The core now starts on the grid, with 27 rows.
+
+Grow bench at looser tolerances
+   To bring the ngspice CPU time of CI under 120 core-minutes, the grow bench was run at
+   reltol 1e-3 and 5e-4 in place of 3e-4. Both stopped on a time step too small at the first
+   counted edges (50 us with τ = 13 us, 80 us with τ = 21 us), as the bench's comment records
+   for 1e-3. reltol 1e-3 with a 0.2 ns ceiling ran through 8 us from just below the threshold,
+   in 115 s against 104 s at the bench's own setting. Duty runs at a 0.25 ns ceiling took 147 s
+   to 176 s against 145 s to 175 s at 0.2 ns. Both benches keep their settings.

@@ -403,7 +403,7 @@ def render_rst(run, lines, figures, corners):
                   f"-Rm (run {run_text}).")
     out += figure("datasheet_startup.png", "Start-up envelope",
                   "Start-up envelope at xi from the crystal's thermal amplitude to the squarer's threshold, "
-                  f"with the clock qualified 1024 cycles later (model, run {run_text}).")
+                  f"with the clock qualified 1028 cycles later (1024 counted, four for the synchroniser and the clock gate) (model, run {run_text}).")
     out += figure("datasheet_pulling.png", "Pulling by C1 and C2",
                   f"Frequency change against capacitance added to C1 or C2 (model, run {run_text}).")
     out += figure("datasheet_duty.png", "Duty cycle at the corners and under mismatch",

@@ -4,7 +4,8 @@ HIPXO is a 50 MHz Pierce crystal oscillator hard macro for IHP SG13G2 (sg13_lv d
 1.32 V, −40 C to 85 C). It is the reference clock of a chip that powers its clock down between
 bursts. With `en` low it draws leakage only. After `en` rises it restores its bias within 2 us and
 releases a glitch-free clock after 1024 oscillator cycles. The sustaining amplifier is a triple
-inverter with center feedback (TICF) whose stage currents follow a constant-gm reference.
+inverter with center feedback (TICF) whose stage currents follow a constant-gm reference. The
+reference manual is [doc/datasheet.rst](doc/datasheet.rst).
 
 ```
  en --> hipxo_ctrl --> on, onb, on3, fb, fbb, run
@@ -39,7 +40,7 @@ estimated wire loads.
 
 The benches use a 50 MHz fundamental crystal with Rm = 80 Ω, C0 = 1.5 pF and a load of 8 pF
 (C1 24 pF and C2 12 pF in series). The amplifier does not limit the amplitude, so the crystal
-sees the drive power in Rm of the table below (duty bench, settled amplitude, CI of a145b6c).
+sees the drive power in Rm of the table below (duty bench, settled amplitude, CI of 9e0a56f).
 The crystal must therefore be rated for a drive level of at least 360 uW, more than many small
 50 MHz crystals allow and more than the 300 uW budget of the plan.
 
@@ -50,12 +51,13 @@ The crystal must therefore be rated for a drive level of at least 360 uW, more t
 
 ## Results
 
-The figures below come from `bash .ci/run` on a clean clone of commit a145b6c (2026-12-25),
+The figures below come from `bash .ci/run` on a clean clone of commit 9e0a56f (2026-12-25),
 unless a row names another run. It ran `signoff run signoff/hipxo.toml`, in which the core is
 simulated from its extraction with the fingers merged and the other blocks from their
 schematics with junction areas and estimated wire loads, and `signoff run
-signoff/hipxo_core.toml`, which judges the drawn core alone. The worst corner is the worst of
-tt, ss_cold, ss_hot, ff_cold and ff_hot.
+signoff/hipxo_core.toml`, which judges the drawn core alone. Both ended in SIGNOFF PASS. The
+worst corner is the worst of tt, ss_cold, ss_hot, ff_cold and ff_hot. The datasheet's
+characteristics table (doc/characteristics.rst) is made from the same run by `make datasheet`.
 
 | Row | Limit | tt | Worst corner |
 |---|---|---|---|
@@ -81,6 +83,14 @@ tt, ss_cold, ss_hot, ff_cold and ff_hot.
 | grow_duty_min, grow_duty_max (own) | 45% to 55%, tt | 49.68% to 50.90% | tt only |
 | grow_amplitude (own) | ≥ 25 mV, tt | 35.4 mV and 35.3 mV (τ = 13 us, 21 us) | tt only |
 | xi-to-xo capacitance of the drawn core | no limit | 0.0011 fF | |
+| model_agreement (model against transistors) | ≤ 10% | 1.1% | 2.5% (ff_cold) |
+| enable_to_clock (model) | ≤ 1000 us | 93.3 us | 121.2 us (ff_cold) |
+| leeson (model, an estimate, stretch row) | ≤ −135 dBc/Hz | −87.3 dBc/Hz | −85.2 dBc/Hz (ff_hot), not met |
+| counter_bench (Icarus) | 0 failures | 0 | |
+| counter_reset (Icarus, RTL and gate netlist) | 0 unknown outputs | 0 | |
+| flow_setup (OpenROAD, slow and fast, 5% derate) | ≥ 0 ns | | 8.63 ns |
+| flow_hold (OpenROAD, slow and fast, 5% derate) | ≥ 0 ns | | 0.12 ns |
+| flow_route | 0 violations | | 0 |
 
 The drawn core passes DRC with zero errors and LVS with a match in the same run. The project's
 own measure of LU.b and the wide-metal spacing (`make rules`) found no violation.
@@ -113,15 +123,39 @@ is under 3 kΩ at tt, ff_cold and ff_hot, where rneg still keeps more than 580 �
 drive level exceeds 300 uW at ff_hot, because nothing in the amplifier limits the amplitude
 (see the Crystal section).
 
-The Python model, the counter's Icarus benches, the OpenROAD flow of the counter, two of the
-four planted faults and the datasheet are not built yet, and they stand in `signoff/pending`. The pending list
-also holds a tool row: the kit's KLayout deck does not flag two wide Metal2 to Metal5 lines
-0.21 um to 0.24 um apart, so the project's rule script measures that spacing on the core.
+The model (hipxo/model.py, run by the model bench at every corner) reduces the drawn core to
+the TICF's equations with the admittances of its stages, of RF and CF and of its pins at 50 MHz,
+and places it in the crystal network with the other blocks' loads. Beside its rows it prints:
+
+| Figure | tt | Range over corners |
+|---|---|---|
+| Gm, equation 12 at low frequency, with no phase | 71.4 mS | 64.1 mS to 96.5 mS |
+| Gm with the stages' admittances at 50 MHz | 72.0 mS, lagging 23.5° | 59.9 mS to 102 mS |
+| Steady amplitude at xi (model, against the duty bench's 170 mV to 368 mV) | 247 mV | 195 mV to 258 mV |
+| Squarer threshold at xi (first full-swing edge under a growing sine) | 37.4 mV | 37.4 mV to 40.2 mV |
+| Growth from the crystal's thermal amplitude to the threshold | 70.8 us | 69.9 us to 98.7 us |
+| Oscillation frequency (model; the transistor benches read about 330 ppm low) | 50.0054 MHz | 50.0048 MHz to 50.0054 MHz |
+| Pulling by C1 | −1.16 ppm/pF | −0.36 ppm/pF to −1.34 ppm/pF |
+| Pulling by C2 | −5.32 ppm/pF | −4.36 ppm/pF to −5.32 ppm/pF |
+| Leeson estimate with white noise only | −129.4 dBc/Hz | −128.1 dBc/Hz to −131.2 dBc/Hz |
+
+Four faults are planted, each a patch in tests/faults/ that signoff applies to a copy: the
+reference's wide NMOS drawn as one unit (caught by rneg), the reference's resistor drawn a
+decade long (caught by enable_to_clock, where the model reports that the clock is never
+qualified), one stage-2 header finger wired to stage 1's rail in the core's layout (caught by the core's LVS),
+and the counter releasing one edge early (caught by counter_bench). The reset test runs on the
+RTL and on the synthesised netlist with the kit's cell models, whose timing paths Icarus skips,
+so the gate-level run has no delays.
+
+The pending list holds the stretch row leeson, printed and not met, and a tool row: the kit's
+KLayout deck does not flag two wide Metal2 to Metal5 lines 0.21 um to 0.24 um apart, so the
+project's rule script measures that spacing on the core.
 
 ## Use
 
 Required tools: ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`, Magic 8.3 and Netgen with
-the kit's tech files, Icarus Verilog, Yosys with read_slang, Python 3.11, KLayout's Python
+the kit's tech files, Icarus Verilog, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts
+under `FLOW_HOME`, Python 3.11, KLayout's Python
 module in the interpreter named by `PYTHON_EXE`, and `signoff`, the sign-off command of this
 machine. The last line of `signoff run` decides, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
@@ -142,10 +176,15 @@ The tests, as `.ci/run` calls them:
 | `make extract` | the core's extracted netlist, and its merged copy that the benches read |
 | `make rules` | LU.b and the wide-metal spacing on the core's GDS, in KLayout |
 | `make layout-png` | doc/hipxo_core_layout.png |
+| `make counter` | the counter's testbench and reset test in Icarus |
+| `make flow`, `make flow-report` | the counter through the stock OpenROAD flow in build/flow/, and its slack and violations |
+| `make datasheet DATASHEET_RUN="CI of COMMIT"` | doc/characteristics.rst and the datasheet's plots, from the last sign-off in build/signoff/ |
 | `make duty-mismatch` | the duty bench with 20 mismatch samples at each of the five corners (100 runs), log in runs/ |
 | `make crossings` | the shortest bench of each block at the crossings of the ranges, log in runs/ |
 
-`.ci/run` prints both verdicts, the pending list, its time and the ngspice CPU time of the run.
+`.ci/run` prints both verdicts, the pending list, its time and the ngspice CPU time of the run. The
+clean-clone CI of 9e0a56f took 26 minutes on 8 cores and 118.7 ngspice core-minutes, close to
+the limit of 120 core-minutes set for CI.
 
 ## Layout of the repository
 
@@ -155,11 +194,12 @@ The tests, as `.ci/run` calls them:
 | rtl/ | `hipxo_qual.sv`, the qualification counter |
 | layout/ | `hipxo_core.tcl`, the core drawn with the kit's device generators in Magic |
 | benches/ | ngspice decks, the shared macro deck, the crystal model and the logic's views for ngspice |
-| hipxo/ | measurement code read by the benches' post scripts |
-| scripts/ | logic views, finger merging, the rule check and the layout picture |
+| hipxo/ | measurement code read by the benches' post scripts, the oscillator model and its bench |
+| flow/ | the counter's OpenROAD flow settings and constraints |
+| scripts/ | logic views, finger merging, the rule check, the layout picture, the flow report and the datasheet generator |
 | signoff/ | both sign-off configurations, the locked limits and the pending list |
 | crossings/ | the configuration of the crossing runs |
 | runs/ | logs of the runs kept outside CI (mismatch at the corners, crossings) |
 | tests/ | pytest tests, their own decks and rule cases in tests/cases/, planted faults in tests/faults/ |
-| mk/ | make rules of the logic, the layout and the rule check |
-| doc/ | design review, design failures and the layout picture |
+| mk/ | make rules of the logic, the layout, the rule check, the flow and the datasheet |
+| doc/ | datasheet, design review, design failures, the layout picture and the datasheet's plots |
