@@ -227,8 +227,8 @@ bench or row that covers it.
      - The idle bench reads the power-down current at a 20 ns step ceiling, the same figure
        within 0.1% in a sixth of the time. The model bench runs in about 20 s a corner, and
        its fault stops after the small-signal runs. CI leaves two cores to the flow and the
-       post scripts. The clean-clone CI of 9e0a56f took 118.7 core-minutes, so the margin is
-       thin: looser tolerances in the grow bench stopped on a time step too small, and a
+       post scripts. The clean-clone CIs of 9e0a56f and 37ea76e took 118.7 and 112.3
+       core-minutes with the same benches, so the margin is thin: looser tolerances in the grow bench stopped on a time step too small, and a
        0.25 ns ceiling in the duty bench saved no time.
      - .ci/run prints the ngspice CPU sum
 

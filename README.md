@@ -183,8 +183,9 @@ The tests, as `.ci/run` calls them:
 | `make crossings` | the shortest bench of each block at the crossings of the ranges, log in runs/ |
 
 `.ci/run` prints both verdicts, the pending list, its time and the ngspice CPU time of the run. The
-clean-clone CI of 9e0a56f took 26 minutes on 8 cores and 118.7 ngspice core-minutes, close to
-the limit of 120 core-minutes set for CI.
+clean-clone CI of 9e0a56f took 26 minutes on 8 cores and 118.7 ngspice core-minutes, and that of
+37ea76e, with the same benches, 25 minutes and 112.3 core-minutes. Both are close to the limit of
+120 core-minutes set for CI, and the sum varies by several core-minutes from run to run.
 
 ## Layout of the repository
 
