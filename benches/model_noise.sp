@@ -6,25 +6,8 @@
 .include ../cells/hipxo_cload.sp
 .include ../cells/hipxo_squarer.sp
 
-vdd vdd 0 {vdd}
-vddcore vddcore 0 {vdd}
-von on 0 {vdd}
-vonb onb 0 0
-vfb fb 0 0
-vfbb fbb 0 {vdd}
-
-* crystal network as in the rneg bench, the motional arm open
-xbias vdd 0 on onb pbias hipxo_bias
-xcore vddcore 0 xi xo pbias on on hipxo_core
-xfast vdd 0 xi xo pbias fb fbb onb hipxo_fastbias
-xcload xi xo 0 hipxo_cload
-xsquarer vdd 0 xi on onb on clk_raw hipxo_squarer
-xflop q qn clk_raw 0 on vdd 0 sg13g2_dfrbp_1
-xwxi xi 0 cparasitic c=60f
-xwxo xo 0 cparasitic c=60f
-c0 xi e 1.5p
-llead xo e 25n
-iarm xi e dc 0 ac 1
+* supplies, and the crystal network of the rneg bench, whose ac current source leaves the arm open
+.include pierce_network.sp
 
 * core alone, input through 1 f, output open
 xbiasn vdd 0 on onb pbiasn hipxo_bias
@@ -32,7 +15,7 @@ xcoren vdd 0 xin xon pbiasn on on hipxo_core
 cin xin drive 1
 vin drive 0 dc 0 ac 1
 
-* rf's and rb's resistor types alone, each fed by a test current
+* rf's and rb's resistors alone, at their sizes in the core, each fed by a test current
 xrppd rp 0 0 rppd w=1u l=15u b=0
 irppd 0 rp dc 0 ac 1
 xrhigh rh 0 0 rhigh w=0.5u l=150u b=0
@@ -42,6 +25,8 @@ irhigh 0 rh dc 0 ac 1
 .control
 option
 op
+let idd_core_ma = -i(vddcore)*1e3
+print idd_core_ma
 ac lin 1 50meg 50meg
 write model_noise_ac.raw v(rp) v(rh)
 noise v(xi,e) iarm lin 3 49.99meg 50.01meg

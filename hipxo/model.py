@@ -34,9 +34,6 @@ class Crystal:
     def series_resonance(self):
         return 1 / (2 * np.pi * np.sqrt(self.lm * self.cm))
 
-    def arm_impedance(self, w):
-        return self.rm + 1j * w * self.lm + 1 / (1j * w * self.cm)
-
 
 def read_crystal(path):
     """The motional arm, C0 and lead of the bench crystal's subcircuit."""
@@ -167,7 +164,7 @@ def load_capacitors(w, c1, c2):
 
 # negative resistance against amplitude
 
-def rneg_against_amplitude(w, t, y_load, crystal, amplitudes, gm_large):
+def rneg_against_amplitude(w, t, y_load, crystal, gm_large):
     """Rneg(A), with the small-signal Gm scaled by the describing function gm_large(A)/gm_large(A0).
 
     gm_large is the complex transconductance at the fundamental against the amplitude at xi,

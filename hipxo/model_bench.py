@@ -7,13 +7,13 @@ $SIGNOFF_DIR with the corner's header and netlist, simulated there, and read bac
 import json
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from hipxo import measure, model, rawfile
+from hipxo import measure, model, post, rawfile
+from hipxo.post import environment, show
 
 ROOT = Path(__file__).resolve().parent.parent
 F_CRYSTAL = 50e6
@@ -27,18 +27,22 @@ QUALIFY_CYCLES = 1024 + 4
 OFFSET = 1e3
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise measure.MeasurementError(f"{name} is not set")
-    return value
+def deck_lines(name, title=True):
+    """benches/NAME.sp without its title line and its cell includes, other includes of benches/
+    inlined (an included file has no title line)."""
+    lines = []
+    for line in (ROOT / "benches" / f"{name}.sp").read_text().splitlines()[1 if title else 0:]:
+        include = re.match(r"\.include\s+(\S+)\s*$", line, re.I)
+        if include and include.group(1).startswith("../cells/"):
+            continue
+        lines += deck_lines(Path(include.group(1)).stem, title=False) if include else [line]
+    return lines
 
 
 def simulate(name, folder, header, netlist, values=None):
-    """Runs benches/NAME.sp in folder with the corner's header and netlist in place of its includes,
-    and with the given values in its `.param NAME=` and `let NAME =` lines."""
-    lines = (ROOT / "benches" / f"{name}.sp").read_text().splitlines()
-    body = [line for line in lines[1:] if not re.match(r"\.include\s+\.\./cells/", line, re.I)]
+    """Runs benches/NAME.sp in folder with the corner's header and netlist in place of its cell
+    includes, and with the given values in its `.param NAME=` and `let NAME =` lines."""
+    body = deck_lines(name)
     for key, value in (values or {}).items():
         pattern = re.compile(rf"^(\s*(?:\.param\s+{key}\s*=|let\s+{key}\s*=)\s*)\S+\s*$", re.I)
         found = [k for k, line in enumerate(body) if pattern.match(line)]
@@ -46,14 +50,9 @@ def simulate(name, folder, header, netlist, values=None):
             raise measure.MeasurementError(f"benches/{name}.sp has no .param or let line for {key}")
         for k in found:
             body[k] = pattern.sub(lambda match: match.group(1) + f"{value:.9g}", body[k])
-    deck = folder / f"{name}.sp"
-    deck.write_text("\n".join([lines[0], f".include {header}", f".include {netlist}"] + body) + "\n")
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0 or "Total analysis time" not in log:
-        raise measure.MeasurementError(f"ngspice failed on {deck}, see {name}.log")
-    return log
+    title = (ROOT / "benches" / f"{name}.sp").read_text().splitlines()[0]
+    (folder / f"{name}.sp").write_text("\n".join([title, f".include {header}", f".include {netlist}"] + body) + "\n")
+    return post.ngspice(folder, name)
 
 
 def plots(folder, name, count):
@@ -94,6 +93,17 @@ def fundamental(t, v, freq, periods):
         raise measure.MeasurementError(f"the waveform is shorter than {periods} periods")
     grid = np.linspace(t0, t[-1], periods * 400, endpoint=False)
     return 2 * np.mean(np.interp(grid, t, v) * np.exp(-2j * np.pi * freq * grid))
+
+
+def core_current(log, name):
+    """The core's supply current printed by a deck; a core that draws none is not running."""
+    match = re.search(r"^idd_core_ma\s*=\s*(\S+)", log, re.M)
+    if not match:
+        raise measure.MeasurementError(f"the {name} deck prints no idd_core_ma")
+    current = float(match.group(1))
+    if not current > 0.1:
+        raise measure.MeasurementError(f"the core draws {current:g} mA in the {name} deck, so it is not running")
+    return current
 
 
 def operating_point(log, node):
@@ -150,32 +160,21 @@ def noise(folder, log):
     return arm, core.scale.real, rawfile.vector(core, "inoise_spectrum").real
 
 
-def transistor_rneg(folder):
-    ac = plots(folder, "rneg.raw", 1)[0]
-    arm = rawfile.vector(ac, "v(e)") - rawfile.vector(ac, "v(xi)")
-    return measure.negative_resistance(ac.scale.real, arm, np.ones_like(arm), F_CRYSTAL)
-
-
-def show(name, value):
-    if not np.isfinite(value):
-        raise measure.MeasurementError(f"{name} is not finite")
-    print(f"{name} = {value:.6g}")
-
-
 def run():
-    folder = Path(environment("SIGNOFF_DIR"))
+    folder, vdd = post.run_folder(), post.supply()
     header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
-    vdd, temp = float(environment("SIGNOFF_VDD")), float(environment("SIGNOFF_TEMP"))
+    temp = float(environment("SIGNOFF_TEMP"))
     crystal = model.read_crystal(ROOT / "benches" / "crystal.sp")
     curves = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "rm_ohm": crystal.rm}
 
     # small-signal blocks, and the transistors' own rneg network
     ac_log = simulate("model_ac", folder, header, netlist)
+    show("idd_core_ma", core_current(ac_log, "model_ac"))
     y_low, _ = admittances(folder, "model_ac_low.raw", 1e6)
     y, y_load = admittances(folder, "model_ac.raw", F_CRYSTAL)
     low, core = ticf(y_low), ticf(y)
     simulate("rneg", folder, header, netlist)
-    rneg_transistors = transistor_rneg(folder)
+    rneg_transistors = post.arm_resistance(plots(folder, "rneg.raw", 1)[0])
 
     show("gm1_ms", low.gm1.real * 1e3)
     show("gm2_ms", low.gm2.real * 1e3)
@@ -223,7 +222,7 @@ def run():
     # amplitude and start-up
     simulate("model_threshold", folder, header, netlist)
     threshold = squarer_threshold(folder, vdd)
-    rneg_large = model.rneg_against_amplitude(W, core, y_load, crystal, amplitudes, gm_large)
+    rneg_large = model.rneg_against_amplitude(W, core, y_load, crystal, gm_large)
     a_steady = model.steady_amplitude(amplitudes, rneg_large, crystal.rm)
     _, xi_per_current, _ = model.port_impedance(W, y_amplifier, y_load, crystal)
     a_start = model.thermal_amplitude(crystal, temp, abs(xi_per_current))
@@ -242,7 +241,7 @@ def run():
     # at |Rneg| = Rm for each load
     def frequency(added):
         load = y_load + np.diag(1j * W * added)
-        rneg = model.rneg_against_amplitude(W, core, load, crystal, amplitudes, gm_large)
+        rneg = model.rneg_against_amplitude(W, core, load, crystal, gm_large)
         gm = model.describing_gm(core, amplitudes, gm_large, model.steady_amplitude(amplitudes, rneg, crystal.rm))
 
         def port(w):
@@ -261,6 +260,7 @@ def run():
 
     # Leeson estimate from .noise, with the power in rm at the model's steady amplitude
     noise_log = simulate("model_noise", folder, header, netlist)
+    core_current(noise_log, "model_noise")
     arm_noise, noise_freq, input_noise = noise(folder, noise_log)
     gm_steady = model.describing_gm(core, amplitudes, gm_large, a_steady)
     _, xi_steady_per_current, _ = model.port_impedance(W, model.amplifier_admittance(core, gm_steady), y_load, crystal)

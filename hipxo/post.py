@@ -18,18 +18,19 @@ F_CRYSTAL = 50e6
 R_MOTIONAL = 80.0  # the bench crystal's rm
 
 
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise measure.MeasurementError(f"{name} is not set")
+    return value
+
+
 def run_folder():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise measure.MeasurementError("SIGNOFF_DIR is not set")
-    return Path(folder)
+    return Path(environment("SIGNOFF_DIR"))
 
 
 def supply():
-    value = os.environ.get("SIGNOFF_VDD")
-    if not value:
-        raise measure.MeasurementError("SIGNOFF_VDD is not set")
-    return float(value)
+    return float(environment("SIGNOFF_VDD"))
 
 
 def plot(name, kind=None):
@@ -47,16 +48,21 @@ def show(name, value):
     print(f"{name} = {value:.6g}")
 
 
+def arm_resistance(ac):
+    """rneg_ohm of the rneg deck's ac plot: the arm's voltage per unit current of iarm."""
+    arm = rawfile.vector(ac, "v(e)") - rawfile.vector(ac, "v(xi)")
+    return measure.negative_resistance(ac.scale.real, arm, np.ones_like(arm), F_CRYSTAL)
+
+
 def rneg():
     ac = plot("rneg.raw", "ac")
     freq = ac.scale.real
     v = rawfile.vector
-    arm = v(ac, "v(e)") - v(ac, "v(xi)")
-    show("rneg_ohm", measure.negative_resistance(freq, arm, np.ones_like(arm), F_CRYSTAL))
+    show("rneg_ohm", arm_resistance(ac))
     gm, lag = measure.transconductance(freq, v(ac, "i(vsense)"), v(ac, "v(drive)"), F_CRYSTAL)
     show("gm_ms", gm * 1e3)
     show("gm_lag_deg", lag)
-    show("rout_ohm", measure.output_resistance(freq, v(ac, "v(xor)"), np.ones_like(arm), F_CRYSTAL))
+    show("rout_ohm", measure.output_resistance(freq, v(ac, "v(xor)"), np.ones(freq.size), F_CRYSTAL))
 
     # xi-to-xo capacitance of the drawn core, which adds to the crystal's c0
     cells = run_folder() / "cells.spice"
@@ -79,14 +85,22 @@ def variant(deck, params):
     return netlist
 
 
+def ngspice(folder, name):
+    """Runs folder/NAME.sp in batch mode, keeps its output in NAME.log and returns it. A run that
+    fails, or prints no analysis time (its rusage line), is an error."""
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (Path(folder) / f"{name}.log").write_text(log)
+    if result.returncode != 0 or "Total analysis time" not in log:
+        raise measure.MeasurementError(f"ngspice failed on {Path(folder) / name}.sp, see {name}.log")
+    return log
+
+
 def rerun(deck, name, netlist, control):
     """Runs netlist with the given .control lines in the run folder, as NAME.sp."""
-    path = deck.with_name(f"{name}.sp")
-    path.write_text(netlist.replace("{control}", "\n".join([".control"] + control + ["rusage time", ".endc"])))
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=deck.parent, capture_output=True, text=True)
-    (deck.parent / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise measure.MeasurementError(f"ngspice failed on {path}, see {name}.log")
+    deck.with_name(f"{name}.sp").write_text(
+        netlist.replace("{control}", "\n".join([".control"] + control + ["rusage time", ".endc"])))
+    ngspice(deck.parent, name)
 
 
 def loop_gain(voltage, current):

@@ -212,6 +212,14 @@ def test_noise_log_needs_sparse(tmp_path):
         model_bench.noise(tmp_path, "Matrix solver:\n  KLU\n")
 
 
+def test_core_current():
+    assert model_bench.core_current("idd_core_ma = 1.1827152438e+00\n", "model_ac") == pytest.approx(1.1827152438)
+    with pytest.raises(MeasurementError, match="not running"):
+        model_bench.core_current("idd_core_ma = 3.1e-09\n", "model_noise")
+    with pytest.raises(MeasurementError, match="prints no"):
+        model_bench.core_current("Error: no such vector vddcore#branch\n", "model_noise")
+
+
 def test_fundamental():
     t = np.linspace(0, 200e-9, 20001)
     v = 0.3 * np.sin(2 * np.pi * 50e6 * t - 0.5) + 0.1 * np.sin(2 * np.pi * 150e6 * t) + 0.4
