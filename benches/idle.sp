@@ -18,7 +18,7 @@
 venin enin 0 0
 
 * nothing switches with en low, so a 20 ns step ceiling reads the current of a 1 ns one within
-* 0.1% at every corner, in a sixth of the time
+* 0.1% at every corner, in a tenth of the time at tt
 .control
 save i(vdd)
 tran 1n 2u 0 20n

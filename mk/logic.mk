@@ -53,8 +53,9 @@ COUNTER_SYNTH := $(QUAL_MAP); write_verilog -noattr $(COUNTER_DIR)/hipxo_qual_ga
 # the value of the one line NAME = N in a log, or a failure where there is none or several
 counter_figure = awk '/^$(1) = [0-9]+$$/ { n++; v = $$3 } END { if (n != 1) exit 1; print v }' $(2)
 
-# qualification counter benches, rebuilt from the RTL on every run. Icarus warns once for every specify path of the kit's cell models that it skips, so
-# the gate-level compile log is shown only when that compile fails.
+# qualification counter benches, rebuilt from the RTL on every run. Icarus warns once for every
+# specify path of the kit's cell models that it skips, so the gate-level compile log is shown
+# only when that compile fails.
 .PHONY: counter
 counter:
 	@mkdir -p $(COUNTER_DIR)
