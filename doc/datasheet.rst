@@ -57,7 +57,8 @@ Pins
      - Crystal, amplifier output and C2.
    * - clk
      - output
-     - Qualified clock. Low until released, and low again within three cycles after ``en`` falls.
+     - Qualified clock. Low until released, and low again after ``en`` falls, with no short
+       pulse at either end.
    * - ready
      - output
      - High while ``clk`` is released.
@@ -94,16 +95,18 @@ Operation
 While ``en`` is low, every block is off, pbias sits at vdd, xi and xo are held at vss and the
 counter is reset. The supply current is leakage only.
 
-When ``en`` rises, the constant-gm reference starts and the fast-bias pulse (fb, 0.5 us to
-0.8 us) ties xi and xo to a replica of the amplifier's trip point while stage three is off. When
-fb ends, stage three turns on and the self-bias resistor RB takes over. The crystal then starts
-from its thermal motion and its amplitude grows with a time constant of 2·Lm/(\|Rneg\| − Rm),
-about 6 us. The squarer gives no edge below about 37 mV at xi, so the counter starts only on an
-oscillation that has grown past that level. After 1024 counted rising edges of ``clk_raw`` and
+When ``en`` rises, the constant-gm reference starts and the fast-bias pulse (fb) ties xi and xo
+to a replica of the amplifier's trip point while stage three is off. When fb ends, stage three
+turns on and the self-bias resistor RB takes over. The crystal then starts from its thermal
+motion and its amplitude grows with a time constant of 2·Lm/(\|Rneg\| − Rm). The squarer gives
+no edge below its threshold at xi, so the counter starts only on an oscillation that has grown
+past that level. In the CI of 9e0a56f, fb lasted 491 ns to 765 ns over the corners (wake bench),
+the time constant was 5.7 us at tt and the threshold 37 mV to 40 mV (model bench). After 1024 counted rising edges of ``clk_raw`` and
 its synchroniser, ``release`` rises and the clock gate passes whole pulses to ``clk``.
 
 When ``en`` falls, ``release`` is cleared on a rising edge of ``clk_raw`` after the synchroniser,
-so the gate closes between pulses. About 100 ns later ``on`` falls and the analog blocks stop.
+so the gate closes between pulses. ``on`` falls after a delay of 100 ns or more in hipxo_ctrl,
+and the analog blocks stop.
 
 Electrical characteristics
 --------------------------
@@ -126,38 +129,43 @@ from:
 Notes on the figures
 --------------------
 
+The figures in these notes come from the CI of 9e0a56f, as do the tables above.
+
 The model's negative resistance at 50 MHz is that of the TICF's equations with the admittances of
 the drawn core's stages, of RF and CF and of its pins, in the crystal network with the loads of
-the other blocks. It agrees with the transistors' own figure within 3% at every corner. Below
-about 40 mV at xi the transconductance grows slightly with amplitude before it limits, so the
-largest negative resistance lies near 50 mV.
+the other blocks. It agrees with the transistors' own figure within 2.5% at every corner. Below
+40 mV to 80 mV at xi the transconductance grows slightly with amplitude before it limits, so the
+largest negative resistance lies there.
 
 The start-up time is the model's. The crystal starts from its thermal motional current, sqrt(kT/Lm)
-or about 1.1 nA rms, which puts 0.1 uV to 0.2 uV on xi. The growth to the squarer's threshold takes
-about 70 us to 100 us, and the 1024 counted cycles and the synchroniser add 20.6 us.
+or about 1.1 nA rms, which puts 0.10 uV to 0.18 uV on xi. The growth to the squarer's threshold
+takes 70 us to 99 us, the bias's 2 us of wake come before it, and the 1024 counted cycles with
+four more for the synchroniser and the clock gate add 20.6 us.
 
-The oscillation frequency of the transistor benches reads about 330 ppm low, because trapezoidal
-integration at the 0.2 ns step ceiling that the crystal's damping requires shortens the period.
-The model gives the frequency of the network itself, about 100 ppm above series resonance, and
-its pulling figures. The amplifier's phase lag adds an inductive part to the network, so pulling
+The transistor benches read the oscillation frequency 250 ppm to 320 ppm below the model's, at
+every corner. Trapezoidal integration at the 0.2 ns step ceiling that the crystal's damping
+requires lengthens the period by about (ωh)²/12, 330 ppm at 50 MHz. The model gives the
+frequency of the network itself, 96 ppm to 108 ppm above series resonance, and its pulling
+figures. The amplifier's phase lag adds an inductive part to the network, so pulling
 is smaller than the series-resonance formula gives for the loads alone (−1.8 ppm per pF of C1 and
 −7.4 ppm per pF of C2).
 
 The phase noise is an estimate. ngspice has no periodic noise analysis and its devices are
 silent in transient, so Leeson's formula is fed from a .noise run: the amplifier's noise seen by
 the motional arm gives a noise factor of 31 dB to 33 dB, the core's input noise has a flicker
-corner in the megahertz range, and the loaded Q is that of the crystal. The flicker term, taken in
-full as Leeson's formula does, sets the estimate at 1 kHz, about 40 dB above the white-noise-only
-figure beside it. The estimate misses the stretch row of −135 dBc/Hz.
+corner of 7.5 MHz to 20 MHz, and the loaded Q is that of the crystal. The flicker term, taken in
+full as Leeson's formula does, sets the estimate at 1 kHz, 39 dB to 43 dB above the
+white-noise-only figure beside it. The estimate misses the stretch row of −135 dBc/Hz.
 
-The drive level in the crystal reaches about 350 uW at ff_hot, because nothing in the amplifier
+The drive level in the crystal reaches 354 uW at ff_hot, because nothing in the amplifier
 limits the amplitude. The crystal must be rated for it.
 
 Layout
 ------
 
 The TICF core with RF, CF, RB and the bias filter is drawn in Magic from the kit's device
-generators (layout/hipxo_core.tcl), 52.25 um by 57.0 um. Stages one and two are interdigitated,
+generators (layout/hipxo_core.tcl). The GDS that make layout builds from it measures 52.25 um
+by 57.0 um. Stages one and two are interdigitated,
 stage three has three units as fingers, xi enters at the left edge and xo at the right. It passes
 the kit's DRC and LVS, and its extraction is simulated by every bench of the macro.
 

@@ -173,16 +173,18 @@ bench or row that covers it.
      - xi_xo_ff beside rneg on the extracted core
    * - R4.1
      - A model with a real Gm bounds \|Rneg\| at 1/(2ωC0(1 + C0/CL)), about 893 Ω, while the
-       transistors reach −1245 Ω at tt with Gm lagging by 20° to 28°, so model_agreement fails.
+       transistors reach −1245 Ω at tt with Gm lagging by 19.5° to 28.4° (rneg bench, CI of
+       9e0a56f), so model_agreement fails.
      - serious
      - The model takes the admittances of the drawn core at xi, a, b and xo at 50 MHz, so its
        Gm carries CF's pole and the stages' own poles (equations 4, 9 and 10 of A Novel Triple
        Inverter Design for CMOS Clocks and Oscillators, written with admittances). It agrees
-       within 2.5% at every corner.
+       within 2.5% at every corner in the CI of 9e0a56f.
      - model_agreement row
    * - R4.2
      - A describing function taken with xo held at its bias never limits: \|Rneg\| stays above Rm
-       up to 600 mV at xi, and the steady amplitude lies outside the drive's range.
+       up to 600 mV at xi, and the steady amplitude lies outside the drive's range (a signoff sim
+       run of the first model bench at tt).
      - serious
      - The model bench drives xo at the ratio and phase to xi that the network gives at
        \|Rneg\| = Rm.
@@ -197,16 +199,16 @@ bench or row that covers it.
    * - R4.4
      - The Leeson estimate at 1 kHz is −85 dBc/Hz to −92 dBc/Hz against the stretch row's
        −135 dBc/Hz: the TICF's input noise gives a noise factor of 31 dB to 33 dB, and its
-       flicker corner lies at 8 MHz to 20 MHz.
+       flicker corner lies at 7.5 MHz to 20 MHz (CI of 9e0a56f).
      - low (stretch row)
      - None in this design. Gm comes from the gain of stages one and two, so the input noise is
        that of a 2.5 mS inverter and RF, not of a 72 mS one. The estimate takes the flicker
        term in full, as Leeson's formula does, and the white-noise figure is printed beside it.
      - leeson row, printed; leeson_estimate in the pending list
    * - R4.5
-     - The transistor benches read the frequency about 330 ppm low (trapezoidal integration at
-       a 0.2 ns ceiling), so a datasheet frequency or pulling figure from them would be the
-       integrator's.
+     - The transistor benches read the frequency 250 ppm to 320 ppm below the model's (CI of
+       9e0a56f), near the (ωh)²/12 of 330 ppm that trapezoidal integration at a 0.2 ns ceiling
+       gives, so a datasheet frequency or pulling figure from them would be the integrator's.
      - low
      - The datasheet gives the model's frequency and pulling beside the duty bench's frequency.
        The clock row keeps the transistor figure, which errs towards its lower limit.
@@ -222,14 +224,16 @@ bench or row that covers it.
      - flow_setup and flow_hold rows
    * - R4.7
      - The model bench, its fault and the flow push the ngspice CPU time of CI past 120
-       core-minutes (116.2 before them, 122.1 in the first clean-clone CI with them).
+       core-minutes (116.2 in the clean-clone CI of e82c334 before them, 122.1 in that of
+       445f291 with them).
      - serious
      - The idle bench reads the power-down current at a 20 ns step ceiling, the same figure
-       within 0.1% in a sixth of the time. The model bench runs in about 20 s a corner, and
-       its fault stops after the small-signal runs. CI leaves two cores to the flow and the
-       post scripts. The clean-clone CIs of 9e0a56f and 37ea76e took 118.7 and 112.3
-       core-minutes with the same benches, so the margin is thin: looser tolerances in the grow bench stopped on a time step too small, and a
-       0.25 ns ceiling in the duty bench saved no time.
+       within 0.1% in a tenth of the time at tt. The model bench runs in 18 s to 22 s a corner
+       (CI of a6d60ad), and its fault stops after the small-signal runs. CI leaves two cores to
+       the flow and the post scripts. The clean-clone CIs of 9e0a56f, 37ea76e and a6d60ad took
+       118.7, 112.3 and 117.4 core-minutes with the same benches, so the margin is thin. Looser
+       tolerances in the grow bench stopped on a time step too small, and a 0.25 ns ceiling in
+       the duty bench saved no time.
      - .ci/run prints the ngspice CPU sum
 
 The crossings of the specification's ranges (slow transistors at 1.08 V with bcs passives at

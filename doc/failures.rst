@@ -245,17 +245,18 @@ Transient benches too slow
 
 Model without limiting at the output
    The model's first large-signal bench drove xi alone and held xo at its bias through 1 F.
-   Its describing function then kept \|Rneg\| above Rm up to 600 mV at xi, where the transistors
-   settle at 264 mV at tt, because in oscillation xo swings about 1.8 times as far as xi and stage
-   three limits there. The bench now drives xo too, at the ratio and phase to xi that the
+   Its describing function then kept \|Rneg\| above Rm up to 600 mV at xi (a signoff sim run at
+   tt), where the transistors settle at 264 mV at tt, because in oscillation xo swings about 1.8
+   times as far as xi and stage three limits there. The bench now drives xo too, at the ratio and phase to xi that the
    crystal network gives where \|Rneg\| has fallen to Rm, and takes the small-signal output
-   admittance out of the current into xo. The model's steady amplitude is 195 mV to 258 mV.
+   admittance out of the current into xo. The model's steady amplitude is 195 mV to 258 mV, and
+   the ratio of xo to xi 1.76 to 1.91, in the CI of 9e0a56f.
 
 Output drive through 1 F slowed the model bench
    Driving xo through 10 Ω and a 1 F coupling capacitor needed gmin stepping at the operating
-   point, and one transient of 120 ns ran for minutes. xo is now driven directly through 10 Ω
-   from a source whose DC level is the core's bias from the model's AC deck, and the seven
-   amplitudes take about 7 s at tt.
+   point, and one transient of 120 ns ran for over 100 s in a standalone run. xo is now driven
+   directly through 10 Ω from a source whose DC level is the core's bias from the model's AC
+   deck, and the seven amplitudes took 6.7 s to 8.4 s a corner in the CI of a6d60ad.
 
 Noise plots renumbered by one-point sweeps
    A .noise run over a single frequency writes a spectrum plot and no integrated plot, so the
@@ -267,19 +268,42 @@ Pulling read from a coarse describing function
    The first pulling figures came from the model's small-signal Gm, and then from its
    describing function interpolated linearly on log amplitude. Both gave C1 pulling of either
    sign, which moved by 1.5 ppm per pF when the amplitude grid changed from eight to seven
-   points. The steady amplitude is now found again for each added capacitance, the describing
+   points (signoff sim runs at the five corners while the model was built). The steady amplitude is now found again for each added capacitance, the describing
    function is interpolated by monotone cubics, and the steps are 1 pF, which give −0.4 to
-   −1.3 ppm per pF of C1 and −4.4 to −5.3 ppm per pF of C2 over the corners.
+   −1.3 ppm per pF of C1 and −4.4 to −5.3 ppm per pF of C2 over the corners in the CI of
+   9e0a56f.
 
 Flow core off the row grid
    The counter's first core area in the OpenROAD flow started at y = 17.01 um, off the 3.78 um
    row grid. The floorplan only warned and moved it to 18.9 um, which left 98.28 um of core
-   under the 100 um that the power grid needs. The core now starts on the grid, with 27 rows.
+   under the 100 um that the power grid needs (make flow, run by hand). The core now starts on the grid, with 27 rows.
 
 Grow bench at looser tolerances
    To bring the ngspice CPU time of CI under 120 core-minutes, the grow bench was run at
-   reltol 1e-3 and 5e-4 in place of 3e-4. Both stopped on a time step too small at the first
+   reltol 1e-3 and 5e-4 in place of 3e-4, on copies of the CI decks of 445f291 run by hand
+   outside the repository. Both stopped on a time step too small at the first
    counted edges (50 us with τ = 13 us, 80 us with τ = 21 us), as the bench's comment records
    for 1e-3. reltol 1e-3 with a 0.2 ns ceiling ran through 8 us from just below the threshold,
    in 115 s against 104 s at the bench's own setting. Duty runs at a 0.25 ns ceiling took 147 s
    to 176 s against 145 s to 175 s at 0.2 ns. Both benches keep their settings.
+
+Drive level from the small-signal network
+   The model first turned its steady amplitude at xi into motional current with the network's
+   small-signal ratio of xi to arm current. At the steady amplitude Gm is far smaller, and the
+   drive read 427 uW at ff_cold against 202 uW in the duty bench (signoff sim runs of the model
+   at the five corners). The ratio is now that of the network with the steady Gm, which gives
+   134 uW there in the CI of 9e0a56f; the model's drive still reads under the duty bench's at the
+   ff corners, where its steady amplitude is lower.
+
+White noise floor outside the noise sweep
+   The core's input noise was first swept to 100 MHz, where it was still falling, so the
+   flicker corner was read against a floor that had not been reached. The sweep now runs to
+   1 GHz, where the noise rises again as the gain falls, and the bench fails when the minimum
+   lies at either end of the sweep.
+
+Shared network include lost its supply
+   When the rneg deck's crystal network moved into benches/pierce_network.sp, the model bench's
+   first inlining of it dropped the file's first line as a title, which was the vdd source. The
+   noise deck still ran with the macro unpowered, and only the flicker-corner check failed (a
+   signoff sim run at tt). Included files are now inlined whole, and the AC and noise decks print
+   the core's supply current, which the bench holds above 0.1 mA.

@@ -134,7 +134,7 @@ and places it in the crystal network with the other blocks' loads. Beside its ro
 | Steady amplitude at xi (model, against the duty bench's 170 mV to 368 mV) | 247 mV | 195 mV to 258 mV |
 | Squarer threshold at xi (first full-swing edge under a growing sine) | 37.4 mV | 37.4 mV to 40.2 mV |
 | Growth from the crystal's thermal amplitude to the threshold | 70.8 us | 69.9 us to 98.7 us |
-| Oscillation frequency (model; the transistor benches read about 330 ppm low) | 50.0054 MHz | 50.0048 MHz to 50.0054 MHz |
+| Oscillation frequency (model; the transistor benches read 250 ppm to 320 ppm below it) | 50.0054 MHz | 50.0048 MHz to 50.0054 MHz |
 | Pulling by C1 | −1.16 ppm/pF | −0.36 ppm/pF to −1.34 ppm/pF |
 | Pulling by C2 | −5.32 ppm/pF | −4.36 ppm/pF to −5.32 ppm/pF |
 | Leeson estimate with white noise only | −129.4 dBc/Hz | −128.1 dBc/Hz to −131.2 dBc/Hz |
