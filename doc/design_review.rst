@@ -230,9 +230,10 @@ bench or row that covers it.
      - The idle bench reads the power-down current at a 20 ns step ceiling, the same figure
        within 0.1% in a tenth of the time at tt. The model bench runs in 18 s to 22 s a corner
        (CI of a6d60ad), and its fault stops after the small-signal runs. CI leaves two cores to
-       the flow and the post scripts. The clean-clone CIs of 9e0a56f, 37ea76e and a6d60ad took
-       118.7, 112.3 and 117.4 core-minutes with the same benches, so the margin is thin. Looser
-       tolerances in the grow bench stopped on a time step too small, and a 0.25 ns ceiling in
+       the flow and the post scripts. The clean-clone CIs of 9e0a56f, 37ea76e, a6d60ad and
+       48723e9 took 118.7, 112.3, 117.4 and 126.2 core-minutes with the same benches, so the
+       limit is not met reliably and stays in the pending list. Looser tolerances in the grow
+       bench, gear or trapezoidal, stopped on a time step too small, and a 0.25 ns ceiling in
        the duty bench saved no time.
      - .ci/run prints the ngspice CPU sum
 

@@ -183,9 +183,10 @@ The tests, as `.ci/run` calls them:
 | `make crossings` | the shortest bench of each block at the crossings of the ranges, log in runs/ |
 
 `.ci/run` prints both verdicts, the pending list, its time and the ngspice CPU time of the run. The
-clean-clone CI of 9e0a56f took 26 minutes on 8 cores and 118.7 ngspice core-minutes, and that of
-37ea76e, with the same benches, 25 minutes and 112.3 core-minutes. Both are close to the limit of
-120 core-minutes set for CI, and the sum varies by several core-minutes from run to run.
+clean-clone CIs of 9e0a56f, 37ea76e, a6d60ad and 48723e9, with the same benches, took 25 to
+28 minutes on 8 cores and 118.7, 112.3, 117.4 and 126.2 ngspice core-minutes. The limit of 120
+core-minutes set for CI is therefore not met reliably, and the pending list says so; the duty
+bench alone took 47.5 to 55.6 core-minutes across those runs.
 
 ## Layout of the repository
 
