@@ -286,7 +286,7 @@ Grow bench at looser tolerances
    for 1e-3. reltol 1e-3 with a 0.2 ns ceiling ran through 8 us from just below the threshold,
    in 115 s against 104 s at the bench's own setting. Duty runs at a 0.25 ns ceiling took 147 s
    to 176 s against 145 s to 175 s at 0.2 ns. Trapezoidal integration at reltol 3e-3 and a
-   0.5 ns ceiling, the run bench's setting, ran 8 us of counting in 45 s against 104 s, but both
+   0.5 ns ceiling, the run bench's setting, ran those 8 us in 45 s against 104 s, but both
    whole grow runs then stopped on a time step too small, at 60.8 us and 80.4 us (signoff sim at
    tt). Both benches keep their settings, and the CI's CPU time stays in the pending list.
 
