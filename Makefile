@@ -7,7 +7,7 @@ BENCH ?= rneg
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup build signoff test bench duty-mismatch crossings clean
+.PHONY: all setup build signoff test bench duty-mismatch pad-sweep crossings clean
 
 # the main job: logic views and the core's layout, then the whole sign-off of both configurations
 all: build signoff
@@ -32,12 +32,19 @@ test: setup
 bench: build
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
-# fixed-seed mismatch samples of the duty deck at all five corners, every sample held
-# to the duty row; about 100 runs, so it is run by hand and its log kept in runs/
+# fixed-seed mismatch samples of the duty deck at all five corners and both ranges, every
+# sample held to the duty row; about 200 runs, so it is run by hand and its log kept in runs/
 duty-mismatch: build
 	@mkdir -p runs
-	signoff sim $(CONFIG) duty --corner $(CORNERS) --samples 20 -j $(JOBS) \
+	signoff sim $(CONFIG) duty --corner $(CORNERS) --at range=0,1 --samples 20 -j $(JOBS) \
 	  --out build/signoff/duty-mismatch | tee runs/duty-mismatch.log
+
+# rneg with pad and esd capacitance from each pin to vss, past the 2 pf that CI holds, at both
+# ranges; log kept in runs/
+pad-sweep: build
+	@mkdir -p runs
+	signoff sim $(CONFIG) rneg --corner $(CORNERS) --at range=0,1 --at cpad=0,2e-12,4e-12,6e-12,8e-12 \
+	  --samples 0 -j $(JOBS) --out build/signoff/pad-sweep | tee runs/pad-sweep.log
 
 # the shortest bench of each block once at the corner crossings, and the fast-bias one-shot at
 # its shortest; outside CI, with its log kept in runs/

@@ -16,17 +16,29 @@
 * third of the time.
 .options method=trap reltol=3e-3 chgtol=1e-13
 
-* kicks that start the crystal at its settled motional current at each corner (tt 2.26 ma,
-* ss_cold 1.52, ss_hot 2.09, ff_cold 2.26, ff_hot 2.96 ma); rneg_large_ohm reads -80 ohm when settled
-.param kick = {vdd < 1.14 ? 141 : (vdd > 1.26 ? 201 : 152)}
-.param kick_cold = {vdd < 1.14 ? 102 : (vdd > 1.26 ? 152 : 152)}
+* kicks that start the crystal at its settled motional current at each corner, range 0 (tt
+* 2.26 ma, ss_cold 1.52, ss_hot 2.09, ff_cold 2.26, ff_hot 2.96 ma) and range 1 (tt 2.42 ma,
+* ss_cold 1.78, ss_hot 2.20, ff_cold 2.59, ff_hot 2.84 ma); rneg_large_ohm reads -80 ohm when settled
+.param kick0 = {vdd < 1.14 ? 141 : (vdd > 1.26 ? 201 : 152)}
+.param kick0_cold = {vdd < 1.14 ? 102 : (vdd > 1.26 ? 152 : 152)}
+.param kick1 = {vdd < 1.14 ? 445 : (vdd > 1.26 ? 575 : 490)}
+.param kick1_cold = {vdd < 1.14 ? 360 : (vdd > 1.26 ? 505 : 490)}
+.param kick = {range == 1 ? kick1 : kick0}
+.param kick_cold = {range == 1 ? kick1_cold : kick0_cold}
 
 venin enin 0 {vdd}
+
+* 215 periods at a 0.2 ns ceiling at either range. At 0.4 ns and 25 mhz, with its longer steps
+* into the edges, the clock gate's latch flipped on a rising clk_raw edge at ff_hot and dropped
+* pulses, and the runs at ff_cold stopped on a time step too small.
+.param t_stop = {215/xtal_fs}
+.tran 200p {t_stop} 0 0.2n
 
 .control
 save v(clk) v(xi) v(xxtal.e) i(l.xxtal.lm) i(vdd)
 save @n.xdut.xbias.xmp1.nsg13_lv_pmos[ids] @n.xdut.xbias.xmp2.nsg13_lv_pmos[ids]
-tran 200p 4.3u 0 0.2n
+save v(xdut.xcload.p1) v(xdut.xcload.p2)
+run
 write duty.raw
 rusage time
 .endc

@@ -1,15 +1,6 @@
-* the macro on its own supply, with the en driver and output loads on the bench's
+* the macro with its drivers and loads, and the bench crystal of the run's range
 
 .include crystal.sp
+.include macro_drive.sp
 
-vdd vdd 0 {vdd}
-vbench vbench 0 {vdd}
-
-xendrive en enin vbench 0 sg13g2_buf_2
-xdut vdd 0 en xi xo clk ready hipxo
-xxtal xi xo hipxo_crystal kick={kick} kick_cold={kick_cold}
-
-* clk and ready loads
-xclkflop clkq clkqn clk 0 vbench vbench 0 sg13g2_dfrbp_1
-xwclk clk 0 cparasitic c=50f
-xreadyload readyb ready vbench 0 sg13g2_inv_1
+xxtal xi xo hipxo_crystal fs={xtal_fs} cm={xtal_cm} c0={xtal_c0} kick={kick} kick_cold={kick_cold}

@@ -1,10 +1,10 @@
-.subckt hipxo vdd vss en xi xo clk ready
+.subckt hipxo vdd vss en range xi xo clk ready
 
-xctrl vdd vss en run on onb on3 fb fbb hipxo_ctrl
+xctrl vdd vss en release clk_raw run on onb on3 fb fbb hipxo_ctrl
 xbias vdd vss on onb pbias hipxo_bias
 xcore vdd vss xi xo pbias on on3 hipxo_core
 xfast vdd vss xi xo pbias fb fbb onb hipxo_fastbias
-xcload xi xo vss hipxo_cload
+xcload vdd vss xi xo range hipxo_cload
 xsquarer vdd vss xi on onb on3 clk_raw hipxo_squarer
 
 * logic, reset by on
