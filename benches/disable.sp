@@ -14,16 +14,22 @@
 * 1 ns added 13 kohm to it. The edges tolerate reltol 3e-3.
 .options method=trap reltol=3e-3
 
-.param kick=152 kick_cold=152 t_fall=1 t_low=1
+* about 2.2 ma and 1.9 ma of motional current, kick*100n/(2 lm) peak, near either range's settled one
+.param kick = {range == 1 ? 390 : 152}
+.param kick_cold = {range == 1 ? 390 : 152}
+.param t_fall=200n t_low=1
 
 * en falls at t_fall and stays low for t_low
 venin enin 0 pulse({vdd} 0 {t_fall} 50p 50p {t_low} 1)
 
-* the runs with en falling are this deck with t_fall and t_low set, run by the post
+* this run has en falling at 200 ns and ends 4.5 periods and 60 ns later, once on must have
+* fallen; the post takes its clk_raw edges before 200 ns as the reference of the other runs
+.csparam t_stop = {t_fall + 4.5/xtal_fs + 60n}
+
 .control
-save v(clk) v(en) v(xdut.clk_raw)
-tran 100p 340n 0 0.5n
-write disable_reference.raw
+save v(clk) v(en) v(xdut.clk_raw) v(xdut.release) v(xdut.on) v(xdut.fb)
+tran 100p $&t_stop 0 0.5n
+write disable_fixed.raw
 rusage time
 .endc
 

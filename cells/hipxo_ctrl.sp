@@ -1,4 +1,4 @@
-.subckt hipxo_ctrl vdd vss en run on onb on3 fb fbb
+.subckt hipxo_ctrl vdd vss en release clk_raw run on onb on3 fb fbb
 
 * stop latch, set while en is low and cleared by en high once the stop timer has run out
 xpa stop en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum logic device
@@ -27,11 +27,12 @@ xnj run runb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u
 * stop timer, precharged while running and run down through rhigh once stopped
 xpk ta stop vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ precharges the stop timer, two in series so it leaks less once stopped
 xpl ts stop ta vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ precharges the stop timer, two in series so it leaks less once stopped
-xrs ts tm vss rhigh w=0.5u l=118u b=0 $ stop timer, 380 k against the 1 pf cap
+xrs ts tm vss rhigh w=0.5u l=472u b=0 $ stop timer, 1.5 m against the 1 pf cap: the first threshold comes 480 ns after en at ff_hot, 2.5 times the longest stop by the clock (4.5 periods at 24 mhz), and 1.6 us after en at ss_cold
 xnk tm stop vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ connects the timer resistor once stopped
+xnl ts done tm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ empties the timer once done rises, which ends the threshold inverters' crossbar current
 xcs ts vss cap_cmim w=25.8u l=25.8u $ stop timer capacitor, 1 pf
 
-* first threshold, high, ends on
+* first threshold, high, ends a stop whose clock never goes quiet
 xpm late ts vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 6.7 times its nmos, puts the first threshold high
 xnm late ts vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ narrow, puts the first threshold high
 
@@ -39,9 +40,24 @@ xnm late ts vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28
 xpn done ts vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ narrow, puts the second threshold low
 xnn done ts vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 3.3 times its pmos, puts the second threshold low
 
+* clock quiet: release low and clk_raw low, so the clock gate's latch already holds release low
+xpqa qa release vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ nor, series pair at twice the minimum width
+xpqb quiet clk_raw qa vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ nor, series pair at twice the minimum width
+xnqa quiet release vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum logic device, short channel for low leakage
+xnqb quiet clk_raw vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum logic device, short channel for low leakage
+
+* live = not (stop and (quiet or late or dead)). dead holds live low once it has fallen, so a stop
+* that meets a rising clk_raw edge either completes or waits for the next low phase.
+xpo live stop vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum logic device, raises live at restart
+xpoa lq quiet vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum logic device, the series stack only holds live high
+xpob ll late lq vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum logic device, the series stack only holds live high
+xpoc live dead ll vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum logic device, the series stack only holds live high
+xno live stop sg vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ in series with each pull-down, twice the minimum width
+xnoa sg quiet vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum logic device, short channel for low leakage
+xnob sg late vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum logic device, short channel for low leakage
+xnoc sg dead vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum logic device, short channel for low leakage
+
 * on and onb
-xpo live late vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twice the nmos for equal edges
-xno live late vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum logic device, short channel for low leakage
 xpp dead live vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twice the nmos for equal edges
 xnp dead live vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum logic device, short channel for low leakage
 xpq on dead vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ drives on to the footers of the core, bias and squarer
