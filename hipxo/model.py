@@ -5,6 +5,7 @@ The TICF equations are those of Section II of A Novel Triple Inverter Design for
 Oscillators (Wessendorf and Yen). Everything is in SI units, and angular frequencies are w.
 """
 
+import re
 from dataclasses import dataclass
 
 import numpy as np
@@ -35,18 +36,46 @@ class Crystal:
         return 1 / (2 * np.pi * np.sqrt(self.lm * self.cm))
 
 
-def read_crystal(path):
-    """The motional arm, C0 and lead of the bench crystal's subcircuit."""
-    values = {}
+# a .param value of crystal.sp: a number, or one number for range N and another for every other range
+RANGE_CHOICE = re.compile(r"\{\s*range\s*==\s*(\d+)\s*\?\s*(\S+)\s*:\s*(\S+)\s*\}")
+
+
+def parameter_value(text, range_number):
+    choice = RANGE_CHOICE.fullmatch(text.strip())
+    if choice:
+        chosen, first, second = choice.groups()
+        return extracted.spice_number(first if range_number == int(chosen) else second)
+    return extracted.spice_number(text.strip())
+
+
+def read_crystal(path, range_number):
+    """The bench crystal at one range: its xtal_fs, xtal_cm and xtal_c0 parameters, with the motional
+    arm's Rm and the lead from the fixed lines of its subcircuit."""
+    parameters, fixed, inside = {}, {}, False
     for line in extracted.logical_lines(path):
         words = line.split()
         name = words[0].lower()
-        if name in ("lm", "cm", "rm", "c0", "llead") and len(words) >= 4:
-            values["lead" if name == "llead" else name] = extracted.spice_number(words[3])
-    missing = {"lm", "cm", "rm", "c0", "lead"} - set(values)
+        if name == ".subckt":
+            inside = True
+        elif name == ".ends":
+            inside = False
+        elif inside and name in ("rm", "llead"):
+            if len(words) != 4:
+                raise MeasurementError(f"{path}: {name} is not a fixed value: {line!r}")
+            fixed["lead" if name == "llead" else name] = extracted.spice_number(words[3])
+        elif not inside and name == ".param":
+            match = re.fullmatch(r"\.param\s+(xtal_\w+)\s*=\s*(.+)", line, re.I)
+            if not match:
+                raise MeasurementError(f"{path}: unreadable parameter line {line!r}")
+            key = match.group(1).lower()
+            if key in parameters:
+                raise MeasurementError(f"{path} defines {key} twice")
+            parameters[key] = parameter_value(match.group(2), range_number)
+    missing = sorted({"xtal_fs", "xtal_cm", "xtal_c0"} - set(parameters)) + sorted({"rm", "lead"} - set(fixed))
     if missing:
-        raise MeasurementError(f"{path} gives no {', '.join(sorted(missing))}")
-    return Crystal(**values)
+        raise MeasurementError(f"{path} gives no {', '.join(missing)}")
+    fs, cm = parameters["xtal_fs"], parameters["xtal_cm"]
+    return Crystal(lm=1 / (cm * (2 * np.pi * fs) ** 2), cm=cm, c0=parameters["xtal_c0"], **fixed)
 
 
 # TICF at low frequency, equations (3), (4), (9) and (12)

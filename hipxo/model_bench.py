@@ -1,4 +1,4 @@
-"""The model bench: block simulations at signoff's corner, then the oscillator model.
+"""The model bench: block simulations at signoff's corner and range, then the oscillator model.
 
 Run by signoff as a command bench from the project root. The decks in benches/ are written into
 $SIGNOFF_DIR with the corner's header and netlist, simulated there, and read back.
@@ -16,8 +16,6 @@ from hipxo import measure, model, post, rawfile
 from hipxo.post import environment, show
 
 ROOT = Path(__file__).resolve().parent.parent
-F_CRYSTAL = 50e6
-W = 2 * np.pi * F_CRYSTAL
 PORTS = ("xi", "a", "b", "xo")
 
 # the wake row holds the bias within 5% of its end value 2 us after enable, and the qualify row
@@ -39,8 +37,8 @@ def deck_lines(name, title=True):
     return lines
 
 
-def simulate(name, folder, header, netlist, values=None):
-    """Runs benches/NAME.sp in folder with the corner's header and netlist in place of its cell
+def write_deck(name, folder, header, netlist, values=None):
+    """Writes benches/NAME.sp into folder with the corner's header and netlist in place of its cell
     includes, and with the given values in its `.param NAME=` and `let NAME =` lines."""
     body = deck_lines(name)
     for key, value in (values or {}).items():
@@ -51,7 +49,13 @@ def simulate(name, folder, header, netlist, values=None):
         for k in found:
             body[k] = pattern.sub(lambda match: match.group(1) + f"{value:.9g}", body[k])
     title = (ROOT / "benches" / f"{name}.sp").read_text().splitlines()[0]
-    (folder / f"{name}.sp").write_text("\n".join([title, f".include {header}", f".include {netlist}"] + body) + "\n")
+    path = folder / f"{name}.sp"
+    path.write_text("\n".join([title, f".include {header}", f".include {netlist}"] + body) + "\n")
+    return path
+
+
+def simulate(name, folder, header, netlist, values=None):
+    write_deck(name, folder, header, netlist, values)
     return post.ngspice(folder, name)
 
 
@@ -113,15 +117,15 @@ def operating_point(log, node):
     return float(match.group(1))
 
 
-def large_signal(folder, core):
+def large_signal(folder, core, freq):
     """Amplitude at xi and the core's transconductance at the fundamental, with the small-signal
     output admittance taken out of the current into xo."""
     amplitude, gm = [], []
-    for plot in plots(folder, "model_gm.raw", 7):
+    for plot in plots(folder, "model_gm.raw", 12):
         t = plot.scale.real
-        v_in = fundamental(t, rawfile.vector(plot, "v(xi)").real, F_CRYSTAL, 2)
-        v_out = fundamental(t, rawfile.vector(plot, "v(xo)").real, F_CRYSTAL, 2)
-        i_out = -fundamental(t, rawfile.vector(plot, "i(vsigo)").real, F_CRYSTAL, 2)
+        v_in = fundamental(t, rawfile.vector(plot, "v(xi)").real, freq, 2)
+        v_out = fundamental(t, rawfile.vector(plot, "v(xo)").real, freq, 2)
+        i_out = -fundamental(t, rawfile.vector(plot, "i(vsigo)").real, freq, 2)
         amplitude.append(abs(v_in))
         gm.append((i_out - (core.y_out + core.y_bias) * v_out) / v_in + core.y_bias)
     amplitude, gm = np.array(amplitude), np.array(gm)
@@ -130,17 +134,17 @@ def large_signal(folder, core):
     return amplitude, gm
 
 
-def squarer_threshold(folder, vdd):
+def squarer_threshold(folder, vdd, freq):
     plot = plots(folder, "model_threshold.raw", 1)[0]
     t = plot.scale.real
     full = measure.full_swing_rising_edges(t, rawfile.vector(plot, "v(clk_raw)").real, vdd)
     if full.size == 0:
         raise measure.MeasurementError("the squarer gives no full-swing edge under the growing sine")
-    period = 1 / F_CRYSTAL
+    period = 1 / freq
     return measure.amplitude(t, rawfile.vector(plot, "v(xi)").real, full[0] - period, full[0])
 
 
-def noise(folder, log):
+def noise(folder, log, freq):
     solver = re.search(r"Matrix solver:\s*\n\s*(\S+)", log)
     if not solver or solver.group(1).lower() != "sparse":
         raise measure.MeasurementError("the noise deck did not run on the sparse solver")
@@ -149,49 +153,66 @@ def noise(folder, log):
     ac = plots(folder, "model_noise_ac.raw", 1)[0]
     kt = model.BOLTZMANN * (float(environment("SIGNOFF_TEMP")) + 273.15)
     for kind, node in (("rppd", "rp"), ("rhigh", "rh")):
-        density = at(plots(folder, f"model_noise_{kind}.raw", 1)[0], "onoise_spectrum", F_CRYSTAL).real
-        expected = np.sqrt(4 * kt * at(ac, f"v({node})", F_CRYSTAL).real)
+        density = at(plots(folder, f"model_noise_{kind}.raw", 1)[0], "onoise_spectrum", freq).real
+        expected = np.sqrt(4 * kt * at(ac, f"v({node})", freq).real)
         if not 0.8 < density / expected < 1.25:
             raise measure.MeasurementError(f"{kind} gives {density:.3g} V/rtHz of noise, "
                                            f"{expected:.3g} V/rtHz expected from its resistance")
 
-    arm = at(plots(folder, "model_noise_arm.raw", 1)[0], "onoise_spectrum", F_CRYSTAL).real
+    arm = at(plots(folder, "model_noise_arm.raw", 1)[0], "onoise_spectrum", freq).real
     core = plots(folder, "model_noise_core.raw", 1)[0]
     return arm, core.scale.real, rawfile.vector(core, "inoise_spectrum").real
+
+
+def crystal_range(header):
+    """The run's range, from the frequency that signoff's SIGNOFF_RANGE gives. A deck's own
+    `.param range=0` would override the header's, so simulate() is given the range to write there."""
+    freq = post.crystal_frequency()
+    number = next(key for key, value in post.CRYSTALS.items() if value == freq)
+    found = re.findall(r"^\.param\s+range\s*=\s*(\S+)\s*$", Path(header).read_text(), re.M | re.I)
+    if any(float(value) != number for value in found):
+        raise measure.MeasurementError(f"the header sets range to {', '.join(found)}, SIGNOFF_RANGE gives {number}")
+    return number, freq
 
 
 def run():
     folder, vdd = post.run_folder(), post.supply()
     header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
     temp = float(environment("SIGNOFF_TEMP"))
-    crystal = model.read_crystal(ROOT / "benches" / "crystal.sp")
-    curves = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "rm_ohm": crystal.rm}
+    range_number, freq = crystal_range(header)
+    w = 2 * np.pi * freq
+    crystal = model.read_crystal(ROOT / "benches" / "crystal.sp", range_number)
+    if abs(crystal.series_resonance / freq - 1) > 1e-6:
+        raise measure.MeasurementError(f"benches/crystal.sp gives {crystal.series_resonance:.6g} Hz at range "
+                                       f"{range_number}, hipxo.post {freq:.6g} Hz")
+    curves = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "range": range_number, "rm_ohm": crystal.rm}
+    show("f_crystal_mhz", freq / 1e6)
 
     # small-signal blocks, and the transistors' own rneg network
-    ac_log = simulate("model_ac", folder, header, netlist)
+    ac_log = simulate("model_ac", folder, header, netlist, {"range": range_number, "freq": freq})
     show("idd_core_ma", core_current(ac_log, "model_ac"))
     y_low, _ = admittances(folder, "model_ac_low.raw", 1e6)
-    y, y_load = admittances(folder, "model_ac.raw", F_CRYSTAL)
+    y, y_load = admittances(folder, "model_ac.raw", freq)
     low, core = ticf(y_low), ticf(y)
-    simulate("rneg", folder, header, netlist)
-    rneg_transistors = post.arm_resistance(plots(folder, "rneg.raw", 1)[0])
+    simulate("rneg", folder, header, netlist, {"range": range_number})
+    rneg_transistors = post.arm_resistance(plots(folder, "rneg.raw", 1)[0], freq)
 
     show("gm1_ms", low.gm1.real * 1e3)
     show("gm2_ms", low.gm2.real * 1e3)
     show("gm3_ms", low.gm3.real * 1e3)
     show("ro1_kohm", 1e-3 / low.ya.real)
     show("rf_kohm", 1e-3 / low.yf.real)
-    show("cf_ff", core.yf.imag / W * 1e15)
+    show("cf_ff", core.yf.imag / w * 1e15)
     show("rout3_kohm", 1e-3 / low.y_out.real)
-    show("cin_ff", core.y_in.imag / W * 1e15)
-    show("cout_ff", core.y_out.imag / W * 1e15)
-    show("c1_pf", y_load[0, 0].imag / W * 1e12)
-    show("c2_pf", y_load[1, 1].imag / W * 1e12)
+    show("cin_ff", core.y_in.imag / w * 1e15)
+    show("cout_ff", core.y_out.imag / w * 1e15)
+    show("c1_pf", y_load[0, 0].imag / w * 1e12)
+    show("c2_pf", y_load[1, 1].imag / w * 1e12)
 
     # small signal
     gm = model.transconductance(core)
     y_amplifier = model.amplifier_admittance(core)
-    rneg_model = model.negative_resistance(W, y_amplifier, y_load, crystal)
+    rneg_model = model.negative_resistance(w, y_amplifier, y_load, crystal)
     show("av1", abs(model.stage1_gain(core)))
     show("av2", abs(model.stage2_gain(core)))
     show("gm_eq12_ms", model.ticf_transconductance(low.gm2.real, 1 / low.yf.real, low.gm3.real) * 1e3)
@@ -210,24 +231,24 @@ def run():
         return
 
     # large signal, xo driven at its steady ratio to xi
-    scale = model.steady_gm_scale(W, core, y_load, crystal)
-    _, v_xi, v_xo = model.port_impedance(W, model.amplifier_admittance(core, scale * gm), y_load, crystal)
+    scale = model.steady_gm_scale(w, core, y_load, crystal)
+    _, v_xi, v_xo = model.port_impedance(w, model.amplifier_admittance(core, scale * gm), y_load, crystal)
     ratio = v_xo / v_xi
     simulate("model_gm", folder, header, netlist,
-             {"xo_bias": operating_point(ac_log, "xo"), "ratio": abs(ratio),
-              "delay": np.mod(-np.angle(ratio), 2 * np.pi) / W})
-    amplitudes, gm_large = large_signal(folder, core)
+             {"freq": freq, "xo_bias": operating_point(ac_log, "xo"), "ratio": abs(ratio),
+              "delay": np.mod(-np.angle(ratio), 2 * np.pi) / w})
+    amplitudes, gm_large = large_signal(folder, core, freq)
     show("xo_xi_ratio", abs(ratio))
 
     # amplitude and start-up
-    simulate("model_threshold", folder, header, netlist)
-    threshold = squarer_threshold(folder, vdd)
-    rneg_large = model.rneg_against_amplitude(W, core, y_load, crystal, gm_large)
+    simulate("model_threshold", folder, header, netlist, {"range": range_number, "freq": freq})
+    threshold = squarer_threshold(folder, vdd, freq)
+    rneg_large = model.rneg_against_amplitude(w, core, y_load, crystal, gm_large)
     a_steady = model.steady_amplitude(amplitudes, rneg_large, crystal.rm)
-    _, xi_per_current, _ = model.port_impedance(W, y_amplifier, y_load, crystal)
+    _, xi_per_current, _ = model.port_impedance(w, y_amplifier, y_load, crystal)
     a_start = model.thermal_amplitude(crystal, temp, abs(xi_per_current))
     t_grow, t_curve, a_curve = model.envelope(a_start, threshold, amplitudes, rneg_large, crystal)
-    t_qualified = model.qualified_time(T_WAKE, t_grow, QUALIFY_CYCLES, F_CRYSTAL)
+    t_qualified = model.qualified_time(T_WAKE, t_grow, QUALIFY_CYCLES, freq)
     show("xi_steady_mv", a_steady * 1e3)
     show("xi_thermal_uv", a_start * 1e6)
     show("threshold_mv", threshold * 1e3)
@@ -240,13 +261,13 @@ def run():
     # frequency and pulling by C1 and C2 in steady oscillation, where the amplitude has settled
     # at |Rneg| = Rm for each load
     def frequency(added):
-        load = y_load + np.diag(1j * W * added)
-        rneg = model.rneg_against_amplitude(W, core, load, crystal, gm_large)
+        load = y_load + np.diag(1j * w * added)
+        rneg = model.rneg_against_amplitude(w, core, load, crystal, gm_large)
         gm = model.describing_gm(core, amplitudes, gm_large, model.steady_amplitude(amplitudes, rneg, crystal.rm))
 
-        def port(w):
-            return model.port_impedance(w, model.amplifier_admittance(core, gm),
-                                        y_load + np.diag(1j * w * added), crystal)[0]
+        def port(w_port):
+            return model.port_impedance(w_port, model.amplifier_admittance(core, gm),
+                                        y_load + np.diag(1j * w_port * added), crystal)[0]
         return model.oscillation_frequency(crystal, port)
     pull = [model.pulling(frequency, node, step=1e-12) for node in (0, 1)]
     f_steady = frequency(np.zeros(2))
@@ -259,21 +280,21 @@ def run():
                                for node in (0, 1)])
 
     # Leeson estimate from .noise, with the power in rm at the model's steady amplitude
-    noise_log = simulate("model_noise", folder, header, netlist)
+    noise_log = simulate("model_noise", folder, header, netlist, {"range": range_number, "freq": freq})
     core_current(noise_log, "model_noise")
-    arm_noise, noise_freq, input_noise = noise(folder, noise_log)
+    arm_noise, noise_freq, input_noise = noise(folder, noise_log, freq)
     gm_steady = model.describing_gm(core, amplitudes, gm_large, a_steady)
-    _, xi_steady_per_current, _ = model.port_impedance(W, model.amplifier_admittance(core, gm_steady), y_load, crystal)
+    _, xi_steady_per_current, _ = model.port_impedance(w, model.amplifier_admittance(core, gm_steady), y_load, crystal)
     current = a_steady / abs(xi_steady_per_current)
     power = 0.5 * current ** 2 * crystal.rm
     factor = model.noise_factor(arm_noise, crystal.rm, temp)
     corner = model.flicker_corner(noise_freq, input_noise)
-    q = W * crystal.lm / crystal.rm
+    q = w * crystal.lm / crystal.rm
     show("drive_model_uw", power * 1e6)
     show("noise_factor_db", 10 * np.log10(factor))
     show("flicker_corner_mhz", corner / 1e6)
-    show("pn_1khz_white_dbc", model.leeson(OFFSET, F_CRYSTAL, q, factor, power, 0, temp))
-    show("pn_1khz_dbc", model.leeson(OFFSET, F_CRYSTAL, q, factor, power, corner, temp))
+    show("pn_1khz_white_dbc", model.leeson(OFFSET, freq, q, factor, power, 0, temp))
+    show("pn_1khz_dbc", model.leeson(OFFSET, freq, q, factor, power, corner, temp))
     (folder / "model.json").write_text(json.dumps(curves, indent=1) + "\n")
 
 

@@ -129,17 +129,50 @@ def test_pulling_against_series_resonance():
 
 
 def test_bench_crystal():
-    crystal = model.read_crystal(BENCH_CRYSTAL)
-    assert crystal.series_resonance == pytest.approx(50e6, rel=1e-4)
-    assert (crystal.rm, crystal.c0, crystal.lead) == pytest.approx((80, 1.5e-12, 25e-9))
+    crystal = model.read_crystal(BENCH_CRYSTAL, 0)
+    assert crystal.series_resonance == pytest.approx(50e6, rel=1e-9)
+    assert crystal.lm == pytest.approx(CRYSTAL.lm, rel=1e-4)
+    assert (crystal.cm, crystal.rm, crystal.c0, crystal.lead) == pytest.approx((3e-15, 80, 1.5e-12, 25e-9))
+
+    # 25 mhz, cm 4 ff, so lm 10.13 mh
+    crystal = model.read_crystal(BENCH_CRYSTAL, 1)
+    assert crystal.series_resonance == pytest.approx(25e6, rel=1e-9)
+    assert crystal.lm == pytest.approx(10.13e-3, rel=1e-3)
+    assert (crystal.cm, crystal.rm, crystal.c0, crystal.lead) == pytest.approx((4e-15, 80, 2e-12, 25e-9))
+
+
+def crystal_file(tmp_path, old, new):
+    text = BENCH_CRYSTAL.read_text()
+    assert old in text
+    path = tmp_path / "crystal.sp"
+    path.write_text(text.replace(old, new))
+    return path
 
 
 def test_crystal_missing_value(tmp_path):
-    text = BENCH_CRYSTAL.read_text()
-    path = tmp_path / "crystal.sp"
-    path.write_text("\n".join(line for line in text.splitlines() if not line.lower().startswith("cm ")))
-    with pytest.raises(MeasurementError, match="cm"):
-        model.read_crystal(path)
+    with pytest.raises(MeasurementError, match="xtal_cm"):
+        model.read_crystal(crystal_file(tmp_path, ".param xtal_cm", "* .param xtal_cm"), 0)
+    with pytest.raises(MeasurementError, match="lead"):
+        model.read_crystal(crystal_file(tmp_path, "llead e xo", "* llead e xo"), 1)
+    with pytest.raises(MeasurementError, match="does not exist"):
+        model.read_crystal(tmp_path / "none.sp", 0)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("{range == 1 ? 25e6 : 50e6}", "{range == 1 ? 25e6 : 2*25e6}"),
+    ("{range == 1 ? 25e6 : 50e6}", "{range > 0 ? 25e6 : 50e6}"),
+    ("{range == 1 ? 4f : 3f}", "{range == 1 ? 4f : 3f} xtal_q=1"),
+    (".param xtal_c0", ".param xtal_fs = 50e6\n.param xtal_c0"),
+    ("rm m2 m3 80", "rm m2 m3 {rm}"),
+])
+def test_crystal_garbled(tmp_path, old, new):
+    with pytest.raises(MeasurementError):
+        model.read_crystal(crystal_file(tmp_path, old, new), 0)
+
+
+def test_crystal_plain_values(tmp_path):
+    path = crystal_file(tmp_path, "{range == 1 ? 25e6 : 50e6}", "20meg")
+    assert model.read_crystal(path, 1).series_resonance == pytest.approx(20e6, rel=1e-9)
 
 
 # Leeson
@@ -209,7 +242,7 @@ def test_wrong_frequency(ports):
 
 def test_noise_log_needs_sparse(tmp_path):
     with pytest.raises(MeasurementError, match="sparse"):
-        model_bench.noise(tmp_path, "Matrix solver:\n  KLU\n")
+        model_bench.noise(tmp_path, "Matrix solver:\n  KLU\n", 50e6)
 
 
 def test_core_current():
@@ -235,3 +268,28 @@ def test_show_rejects_nan(capsys):
         model_bench.show("rneg_model_ohm", float("nan"))
     model_bench.show("rneg_model_ohm", -1258.04)
     assert capsys.readouterr().out == "rneg_model_ohm = -1258.04\n"
+
+
+def test_crystal_range(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n.param vdd=1.2\n.param range=1.0\n")
+    monkeypatch.setenv("SIGNOFF_RANGE", "1.0")
+    assert model_bench.crystal_range(header) == (1, 25e6)
+    monkeypatch.setenv("SIGNOFF_RANGE", "0")
+    with pytest.raises(MeasurementError, match="header"):
+        model_bench.crystal_range(header)
+    monkeypatch.delenv("SIGNOFF_RANGE")
+    header.write_text(".temp 27\n.param vdd=1.2\n")
+    assert model_bench.crystal_range(header) == (0, 50e6)
+
+
+def test_deck_takes_the_range(tmp_path):
+    # a deck's own .param range=0 comes after the header and would win, so it must be rewritten
+    path = model_bench.write_deck("model_noise", tmp_path, "header.spice", "cells.spice", {"range": 1, "freq": 25e6})
+    lines = path.read_text().splitlines()
+    assert lines[1:3] == [".include header.spice", ".include cells.spice"]
+    assert [line for line in lines if line.lower().startswith(".param range")] == [".param range=1"]
+    assert "let freq = 25000000" in lines
+    assert any(line.startswith(".param xtal_c0") for line in lines)
+    with pytest.raises(MeasurementError, match="range"):
+        model_bench.write_deck("model_gm", tmp_path, "header.spice", "cells.spice", {"range": 1})
