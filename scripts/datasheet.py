@@ -22,12 +22,14 @@ CONFIGS = ("signoff/hipxo.toml", "signoff/hipxo_core.toml")
 CORE = "hipxo_core"
 TYPICAL = "tt"
 MISMATCH_LOG = "runs/duty-mismatch.log"
+MISMATCH_SAMPLES = 20
+RANGES = (0, 1)
 LOGIC_BENCHES = ("counter", "flow")
 COLOURS = ("black", "tab:blue", "tab:orange", "tab:green", "tab:red", "tab:purple", "tab:brown")
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 
-MODEL_KEYS = ("amplitude_v", "rneg_ohm", "rneg_transistors_ohm", "rm_ohm", "envelope_t_s", "envelope_v",
-              "threshold_v", "t_qualified_s", "pulling_added_pf", "pulling_ppm")
+MODEL_KEYS = ("corner", "range", "amplitude_v", "rneg_ohm", "rneg_transistors_ohm", "rm_ohm", "envelope_t_s",
+              "envelope_v", "threshold_v", "t_qualified_s", "pulling_added_pf", "pulling_ppm")
 
 # label, bench, figure, unit, format
 CORNER_FIGURES = (
@@ -45,6 +47,7 @@ CORNER_FIGURES = (
     ("Phase noise at 1 kHz, white noise only", "model", "pn_1khz_white_dbc", "dBc/Hz", "{:.1f}"),
 )
 DUTY_FIGURES = ("duty_pct", "drive_uw", "idd_ma", "freq_mhz", "xi_peak_mv", "rneg_large_ohm")
+CORNER_BENCHES = ("duty", "idle", "model")
 
 
 class DatasheetError(Exception):
@@ -116,20 +119,46 @@ def load_config(path, root=ROOT):
 
 
 def expected_where(spec, corners):
-    if spec.get("samples"):
-        return [f"{corner} sample {index}" for corner in spec.get("corners", [TYPICAL])
-                for index in range(1, spec["samples"] + 1)]
-    names = spec.get("corners", corners)
-    at = spec.get("at", {})
-    if not at:
-        return list(names)
-    choices = [value if isinstance(value, list) else [value] for value in at.values()]
-    return [" ".join([corner] + [f"{key}={value}" for key, value in zip(at, combination)])
-            for corner in names for combination in product(*choices)]
+    """The wheres of a row's values in signoff's order and words: each corner, then each combination
+    of its conditions (sorted by name, as signoff sorts them), then each sample."""
+    at = {name.lower(): value if isinstance(value, list) else [value]
+          for name, value in sorted(spec.get("at", {}).items())}
+    names = spec.get("corners") or ([TYPICAL] if spec.get("samples") else corners)
+    conditions = [" ".join(f"{name}={value}" for name, value in zip(at, values)) for values in product(*at.values())]
+    samples = [f" sample {index}" for index in range(1, spec["samples"] + 1)] if spec.get("samples") else [""]
+    return [" ".join(filter(None, [corner, condition])) + sample
+            for corner in dict.fromkeys(names) for condition in conditions for sample in samples]
+
+
+def parse_where(where, place):
+    """(corner, {condition: text}, sample) of a where such as 'ff_hot cpad=2e-12 range=1' or 'tt sample 4'."""
+    words = where.split(" ")
+    sample = None
+    if len(words) > 2 and words[-2] == "sample" and words[-1].isdigit():
+        sample, words = int(words[-1]), words[:-2]
+    corner, *rest = words
+    pairs = [re.fullmatch(r"(\w+)=(\S+)", word) for word in rest]
+    if not re.fullmatch(r"\w+", corner) or not all(pairs):
+        raise DatasheetError(f"{place}: {where!r} is not a corner with conditions")
+    conditions = {}
+    for pair in pairs:
+        if pair.group(1) in conditions:
+            raise DatasheetError(f"{place}: {where!r} names {pair.group(1)} twice")
+        conditions[pair.group(1)] = pair.group(2)
+    return corner, conditions, sample
+
+
+def range_of(conditions, place):
+    """The crystal range of a run's conditions; runs that name none are at range 0, the decks' default."""
+    text = conditions.get("range", "0")
+    value = number(text, place)
+    if value not in RANGES:
+        raise DatasheetError(f"{place}: range {text} is not one of {', '.join(map(str, RANGES))}")
+    return int(value)
 
 
 def run_folder(where):
-    return where.replace(" ", "_").replace("=", "_")
+    return re.sub(r"[^\w.+-]", "_", where)
 
 
 # values.csv
@@ -216,7 +245,7 @@ def characteristics(config, values, source):
         where, value = worst(spec, ordered)
         met = margin(spec, value) >= 0
         status = "met" if met else "missed"
-        if len(typical) > 1:
+        if len(set(typical)) > 1:
             typical = f"{short(min(typical))} to {short(max(typical))}"
         else:
             typical = short(typical[0]) if typical else f"none at {TYPICAL}"
@@ -303,30 +332,24 @@ def read_model(path):
 
 
 def read_mismatch_log(path):
-    """The duty cycle's range and sigma over each corner's samples in the log of make duty-mismatch,
-    with its nominal figures and the number of samples that the duty_mismatch row counted."""
-    nominal, spread, count, seen = {}, {}, None, set()
+    """The duty cycle at each (corner, range) of the log of make duty-mismatch, its least, greatest and
+    sigma over the samples there, and the number of samples that the duty_mismatch row counted."""
+    nominal, spread, count = {}, {}, None
     for index, text in enumerate(read_text(path).splitlines(), 1):
         place = f"{path}:{index}"
-        if re.match(r"duty \w+( mismatch)?: ", text) and text.split(":")[0] in seen:
-            raise DatasheetError(f"{place}: {text.split(':')[0]} is given twice")
-        seen.add(text.split(":")[0])
-        if match := re.fullmatch(r"duty (\w+) mismatch: (.+)", text):
-            ranges = [re.fullmatch(r"(\w+)=(\S+?)\.\.(\S+)\(sigma (\S+)\)", item)
-                      for item in match.group(2).split(", ")]
-            if not all(ranges):
-                raise DatasheetError(f"{place}: unreadable ranges")
-            ranges = [found.groups() for found in ranges]
-            items = {name: tuple(number(value, place) for value in values) for name, *values in ranges}
-            spread[match.group(1)] = need(items, ["duty_pct"], place)["duty_pct"]
-        elif match := re.fullmatch(r"duty (\w+): (.+)", text):
-            pairs = match.group(2).split(", ")
-            items = dict(pair.split("=", 1) for pair in pairs if pair.count("=") == 1)
-            if len(items) != len(pairs):
-                raise DatasheetError(f"{place}: unreadable figures")
-            nominal[match.group(1)] = need({name: number(value, place) for name, value in items.items()},
-                                           ["duty_pct"], place)["duty_pct"]
-        elif match := re.fullmatch(r"row duty_mismatch, .*; (\d+) values from \S+ to \S+", text):
+        if match := re.fullmatch(r"duty ([^:]+?)( mismatch)?: (.+)", text):
+            where, mismatch, items = match.groups()
+            corner, conditions, sample = parse_where(where, place)
+            if sample is not None or set(conditions) - {"range"}:
+                raise DatasheetError(f"{place}: {where!r} is not a corner and a range")
+            key = (corner, range_of(conditions, place))
+            found = spread if mismatch else nominal
+            if key in found:
+                raise DatasheetError(f"{place}: duty{mismatch or ''} at {at_text(key)} is given twice")
+            found[key] = (sample_duty if mismatch else nominal_duty)(items, place)
+        elif match := re.fullmatch(r"row duty_mismatch, .*; (\d+) values from \S+ to \S+(, \d+ outside)?", text):
+            if count is not None:
+                raise DatasheetError(f"{place}: the duty_mismatch row is given twice")
             count = int(match.group(1))
         elif not re.fullmatch(r"row \w+, .*|Not a sign-off\. .*|\s*", text):
             raise DatasheetError(f"{place}: unexpected line {text!r}")
@@ -335,22 +358,98 @@ def read_mismatch_log(path):
     return nominal, spread, count
 
 
-# per-corner figures
+def nominal_duty(text, place):
+    pairs = text.split(", ")
+    items = dict(pair.split("=", 1) for pair in pairs if pair.count("=") == 1)
+    if len(items) != len(pairs):
+        raise DatasheetError(f"{place}: unreadable figures")
+    items = {name: number(value, place) for name, value in items.items()}
+    return need(items, ["duty_pct"], place)["duty_pct"]
 
-def corner_figures(spec_folder, corners):
+
+def sample_duty(text, place):
+    ranges = [re.fullmatch(r"(\w+)=(\S+?)\.\.(\S+)\(sigma (\S+)\)", item) for item in text.split(", ")]
+    if not all(ranges):
+        raise DatasheetError(f"{place}: unreadable ranges")
+    items = {found.group(1): tuple(number(value, place) for value in found.groups()[1:]) for found in ranges}
+    return need(items, ["duty_pct"], place)["duty_pct"]
+
+
+def at_text(key):
+    corner, range_number = key
+    return f"{corner}, range {range_number}"
+
+
+# runs at each corner and range
+
+def range_runs(config, bench):
+    """{(corner, range): where} of the runs of bench that the rows ask for with no condition but the range."""
+    runs = {}
+    for spec in config["spec"]:
+        if spec.get("figure", "").split(".")[0] != bench or spec.get("samples"):
+            continue
+        for where in expected_where(spec, config["corners"]):
+            corner, conditions, _ = parse_where(where, f"row {spec['name']}")
+            if set(conditions) <= {"range"}:
+                runs.setdefault((corner, range_of(conditions, f"row {spec['name']}")), where)
+    return runs
+
+
+def range_values(config, values, figure):
+    """{(corner, range): value} of figure in the rows that hold it with no condition but the range, and
+    {(corner, range): [value]} of their mismatch samples."""
+    plain, samples = {}, {}
+    for spec in config["spec"]:
+        if spec.get("figure") != figure:
+            continue
+        for where, (value, _, _) in values.get(spec["name"], {}).items():
+            corner, conditions, sample = parse_where(where, f"row {spec['name']}")
+            if set(conditions) - {"range"}:
+                continue
+            key = (corner, range_of(conditions, f"row {spec['name']}"))
+            if sample is not None:
+                samples.setdefault(key, []).append(value)
+            elif plain.setdefault(key, value) != value:
+                raise DatasheetError(f"{config['name']}: the rows of {figure} differ at {at_text(key)}, "
+                                     f"{plain[key]:g} and {value:g} (row {spec['name']})")
+    return plain, samples
+
+
+def corner_figures(spec_folder, config):
+    """{range: {corner: figures}} of the duty, idle and model benches, from the runs that the rows ask for."""
+    runs = {bench: range_runs(config, bench) for bench in CORNER_BENCHES}
+    model_names = ["f_crystal_mhz"] + [figure for _, bench, figure, _, _ in CORNER_FIGURES if bench == "model"]
     figures = {}
-    for corner in corners:
-        duty_log = spec_folder / "duty" / corner / "post.log"
-        model_folder = spec_folder / "model" / corner
-        figures[corner] = {
+    for range_number, corner in product(RANGES, config["corners"]):
+        folders = {}
+        for bench in CORNER_BENCHES:
+            if (corner, range_number) not in runs[bench]:
+                raise DatasheetError(f"{config['name']}: no row runs bench {bench} at "
+                                     f"{at_text((corner, range_number))}")
+            folders[bench] = spec_folder / bench / run_folder(runs[bench][corner, range_number])
+        duty_log, command_log = folders["duty"] / "post.log", folders["model"] / "command.log"
+        curves = read_model(folders["model"] / "model.json")
+        if (curves["corner"], curves["range"]) != (corner, range_number):
+            raise DatasheetError(f"{folders['model']}/model.json holds {curves['corner']}, range {curves['range']}")
+        figures.setdefault(range_number, {})[corner] = {
             "duty": need(read_figures(duty_log), DUTY_FIGURES, duty_log),
-            "idle": {"ipd_ua": read_printed(spec_folder / "idle" / corner / "run.log", "ipd_ua")},
-            "model": read_figures(model_folder / "command.log"),
-            "curves": read_model(model_folder / "model.json"),
+            "idle": {"ipd_ua": read_printed(folders["idle"] / "run.log", "ipd_ua")},
+            "model": need(read_figures(command_log), model_names, command_log),
+            "curves": curves,
         }
-        names = [figure for _, bench, figure, _, _ in CORNER_FIGURES if bench == "model"]
-        need(figures[corner]["model"], names, model_folder / "command.log")
     return figures
+
+
+def crystal_labels(figures):
+    """{range: 'range 1, 25 MHz crystal'}, from the model's crystal frequency, which no corner changes."""
+    labels = {}
+    for range_number, corners in figures.items():
+        found = {benches["model"]["f_crystal_mhz"] for benches in corners.values()}
+        if len(found) != 1:
+            raise DatasheetError(f"the model's crystal frequency at range {range_number} differs between corners: "
+                                 f"{', '.join(map(str, sorted(found)))} MHz")
+        labels[range_number] = f"range {range_number}, {found.pop():g} MHz crystal"
+    return labels
 
 
 # reStructuredText
@@ -374,52 +473,61 @@ def figure(name, alt, caption):
     return [f".. figure:: {name}", f"   :alt: {alt}", "", f"   {caption}", ""]
 
 
-def render_rst(run, lines, figures, corners):
+def render_rst(run, lines, figures, corners, labels):
     run_text = escape(run)
     out = [f".. generated by scripts/datasheet.py from the sign-off run {run}.",
            "   Do not edit it by hand, rerun make datasheet.", ""]
     out += [f"The figures below come from the sign-off run {run_text}. The typical figure is the one at "
             f"{TYPICAL}, or the range over the {TYPICAL} samples or conditions, and the worst one is the figure "
-            "nearest its limit or furthest beyond it.", ""]
+            "nearest its limit or furthest beyond it. Where names the corner and the conditions of the run, "
+            "such as the crystal range and the pad capacitance cpad in farads; a corner alone is range 0.", ""]
     rows = [[f"``{line.name}``", escape(line.about), escape(line.limit), escape(line.unit), line.typical,
              line.worst, escape(line.where), line.source, line.status] for line in lines]
     out += list_table("Electrical characteristics", [8, 34, 8, 6, 7, 7, 8, 12, 7],
                       ["Row", "Description", "Limit", "Unit", "Typical", "Worst", "Where", "Source", "Status"],
                       rows)
 
-    out += ["The second table gives figures that no row holds, at each corner. Supply currents are those of "
-            "the whole macro, and the phase noise is an estimate.", ""]
-    rows = []
-    for label, bench, name, unit, form in CORNER_FIGURES:
-        source = "model" if bench == "model" else f"{bench} bench"
-        rows.append([escape(label), source, escape(unit)] + [form.format(figures[corner][bench][name])
-                                                              for corner in corners])
-    out += list_table("Figures at each corner", [26, 10, 8] + [8] * len(corners),
-                      ["Figure", "Source", "Unit"] + corners, rows)
+    out += ["The next tables give figures that no row holds, at each corner of each crystal range. Supply "
+            "currents are those of the whole macro, and the phase noise is an estimate.", ""]
+    for range_number in RANGES:
+        rows = []
+        for label, bench, name, unit, form in CORNER_FIGURES:
+            source = "model" if bench == "model" else f"{bench} bench"
+            rows.append([escape(label), source, escape(unit)]
+                        + [form.format(figures[range_number][corner][bench][name]) for corner in corners])
+        out += list_table(f"Figures at each corner, {labels[range_number]}", [26, 10, 8] + [8] * len(corners),
+                          ["Figure", "Source", "Unit"] + corners, rows)
 
     out += figure("datasheet_rneg.png", "Negative resistance against amplitude at xi",
-                  "Negative resistance against the peak amplitude at xi. Lines are the model, crosses the "
-                  "transistors' small-signal figure and dots the settled point of the duty bench, against "
-                  f"-Rm (run {run_text}).")
+                  "Negative resistance against the peak amplitude at xi, range 0 on the left and range 1 on the "
+                  "right. Lines are the model, crosses the transistors' small-signal figure and dots the settled "
+                  f"point of the duty bench, against -Rm (run {run_text}).")
     out += figure("datasheet_startup.png", "Start-up envelope",
                   "Start-up envelope at xi from the crystal's thermal amplitude to the squarer's threshold, "
-                  f"with the clock qualified 1028 cycles later (1024 counted, four for the synchroniser and the clock gate) (model, run {run_text}).")
+                  "with the clock qualified 1028 cycles later (1024 counted, four for the synchroniser and the "
+                  f"clock gate), range 0 on the left and range 1 on the right (model, run {run_text}).")
     out += figure("datasheet_pulling.png", "Pulling by C1 and C2",
-                  f"Frequency change against capacitance added to C1 or C2 (model, run {run_text}).")
+                  f"Frequency change against capacitance added to C1 or C2, with solid lines at range 0 and "
+                  f"dashed ones at range 1 (model, run {run_text}).")
     out += figure("datasheet_duty.png", "Duty cycle at the corners and under mismatch",
-                  "Duty cycle at each corner, with the range of its 20 mismatch samples in "
-                  f"{MISMATCH_LOG} (make duty-mismatch) and the {TYPICAL} samples of the sign-off "
+                  f"Duty cycle at each corner and range, with the range of its {MISMATCH_SAMPLES} mismatch "
+                  f"samples in {MISMATCH_LOG} (make duty-mismatch) and the {TYPICAL} samples of the sign-off "
                   f"(run {run_text}).")
     return "\n".join(out).rstrip() + "\n"
 
 
 # plots
 
+LINE_STYLES = {0: "-", 1: "--"}
+MARKERS = {0: "o", 1: "s"}
+
+
 def style():
     plt.rcdefaults()
     plt.rcParams.update({"font.family": "DejaVu Sans", "font.size": 8, "axes.grid": True,
                          "grid.color": "0.88", "grid.linewidth": 0.6, "lines.linewidth": 1.2,
-                         "legend.fontsize": 7, "legend.frameon": False, "savefig.dpi": 100})
+                         "axes.titlesize": 8, "legend.fontsize": 7, "legend.frameon": False,
+                         "savefig.dpi": 100})
 
 
 def canvas(run, columns=1):
@@ -437,88 +545,97 @@ def png(figure, run):
     return buffer.getvalue()
 
 
-def plot_rneg(run, figures, corners, colours):
-    figure, axes = canvas(run)
-    for corner in corners:
-        curves, duty = figures[corner]["curves"], figures[corner]["duty"]
-        amplitude = [1e3 * value for value in curves["amplitude_v"]]
-        axes.plot(amplitude, curves["rneg_ohm"], color=colours[corner], marker=".", markersize=4, label=corner)
-        axes.plot(min(amplitude), curves["rneg_transistors_ohm"], "x", color=colours[corner], markersize=7)
-        axes.plot(duty["xi_peak_mv"], duty["rneg_large_ohm"], "o", color=colours[corner], markersize=5)
-    rm = {figures[corner]["curves"]["rm_ohm"] for corner in corners}
-    if len(rm) != 1:
-        raise DatasheetError(f"the model's Rm differs between corners: {sorted(rm)}")
-    axes.axhline(-rm.pop(), color="0.3", linestyle="--", linewidth=1)
-    axes.set_xscale("log")
-    axes.set_xlabel("peak amplitude at xi (mV)")
-    axes.set_ylabel("Rneg (Ω)")
+def plot_rneg(run, figures, corners, colours, labels):
+    figure, panels = canvas(run, len(RANGES))
+    for axes, range_number in zip(panels, RANGES):
+        for corner in corners:
+            curves, duty = figures[range_number][corner]["curves"], figures[range_number][corner]["duty"]
+            amplitude = [1e3 * value for value in curves["amplitude_v"]]
+            axes.plot(amplitude, curves["rneg_ohm"], color=colours[corner], marker=".", markersize=4, label=corner)
+            axes.plot(min(amplitude), curves["rneg_transistors_ohm"], "x", color=colours[corner], markersize=7)
+            axes.plot(duty["xi_peak_mv"], duty["rneg_large_ohm"], "o", color=colours[corner], markersize=5)
+        rm = {figures[range_number][corner]["curves"]["rm_ohm"] for corner in corners}
+        if len(rm) != 1:
+            raise DatasheetError(f"the model's Rm at range {range_number} differs between corners: {sorted(rm)}")
+        axes.axhline(-rm.pop(), color="0.3", linestyle="--", linewidth=1)
+        axes.set_xscale("log")
+        axes.set_xlabel("peak amplitude at xi (mV)")
+        axes.set_title(labels[range_number])
+    panels[0].set_ylabel("Rneg (Ω)")
     marks = [Line2D([], [], color="0.3", marker="x", linestyle="none", label="transistors, small signal"),
              Line2D([], [], color="0.3", marker="o", linestyle="none", label="duty bench, settled"),
              Line2D([], [], color="0.3", linestyle="--", label="−Rm")]
-    first = axes.legend(loc="upper left", ncols=2)
-    axes.add_artist(first)
-    axes.legend(handles=marks, loc="center left")
+    panels[0].legend(loc="upper left", ncols=2)
+    panels[1].legend(handles=marks, loc="upper left")
     return png(figure, run)
 
 
-def plot_startup(run, figures, corners, colours):
-    figure, axes = canvas(run)
-    for corner in corners:
-        curves = figures[corner]["curves"]
-        time = [1e6 * value for value in curves["envelope_t_s"]]
-        qualified = 1e6 * curves["t_qualified_s"]
-        threshold = curves["threshold_v"]
-        axes.plot(time, curves["envelope_v"], color=colours[corner], label=corner)
-        axes.plot([time[-1], qualified], [threshold, threshold], color=colours[corner], linestyle=":")
-        axes.plot(qualified, threshold, "|", color=colours[corner], markersize=10, markeredgewidth=1.5)
-    axes.set_yscale("log")
-    axes.set_xlim(left=0)
-    axes.set_ylim(top=0.2)
-    axes.set_xlabel("time from enable (us)")
-    axes.set_ylabel("peak amplitude at xi (V)")
+def plot_startup(run, figures, corners, colours, labels):
+    figure, panels = canvas(run, len(RANGES))
+    for axes, range_number in zip(panels, RANGES):
+        for corner in corners:
+            curves = figures[range_number][corner]["curves"]
+            time = [1e6 * value for value in curves["envelope_t_s"]]
+            qualified = 1e6 * curves["t_qualified_s"]
+            threshold = curves["threshold_v"]
+            axes.plot(time, curves["envelope_v"], color=colours[corner], label=corner)
+            axes.plot([time[-1], qualified], [threshold, threshold], color=colours[corner], linestyle=":")
+            axes.plot(qualified, threshold, "|", color=colours[corner], markersize=10, markeredgewidth=1.5)
+        axes.set_yscale("log")
+        axes.set_xlim(left=0)
+        axes.set_ylim(top=0.2)
+        axes.set_xlabel("time from enable (us)")
+        axes.set_title(labels[range_number])
+    panels[0].set_ylabel("peak amplitude at xi (V)")
     marks = [Line2D([], [], color="0.3", linestyle=":", label="squarer threshold, counting"),
              Line2D([], [], color="0.3", marker="|", markersize=10, linestyle="none", label="clock qualified")]
-    first = axes.legend(loc="upper left")
-    axes.add_artist(first)
-    axes.legend(handles=marks, loc="lower right")
+    panels[0].legend(loc="upper left")
+    panels[1].legend(handles=marks, loc="lower right")
     return png(figure, run)
 
 
-def plot_pulling(run, figures, corners, colours):
+def plot_pulling(run, figures, corners, colours, labels):
     figure, panels = canvas(run, 2)
     for index, (axes, capacitor) in enumerate(zip(panels, ("C1", "C2"))):
-        for corner in corners:
-            curves = figures[corner]["curves"]
+        for range_number, corner in product(RANGES, corners):
+            curves = figures[range_number][corner]["curves"]
             axes.plot(curves["pulling_added_pf"], curves["pulling_ppm"][index], color=colours[corner],
-                      marker=".", markersize=4, label=corner)
+                      linestyle=LINE_STYLES[range_number], marker=".", markersize=4)
         axes.axhline(0, color="0.5", linewidth=0.8)
         axes.set_xlabel(f"capacitance added to {capacitor} (pF)")
     panels[0].set_ylabel("frequency change (ppm)")
-    panels[1].legend(loc="best")
+    marks = [Line2D([], [], color=colours[corner], label=corner) for corner in corners]
+    marks += [Line2D([], [], color="0.3", linestyle=LINE_STYLES[range_number], label=labels[range_number])
+              for range_number in RANGES]
+    panels[1].legend(handles=marks, loc="best")
     return png(figure, run)
 
 
-def plot_duty(run, duty, samples, spread, corners, colours, limits):
+def plot_duty(run, duty, samples, spread, corners, colours, limits, labels):
     figure, axes = canvas(run)
-    for position, corner in enumerate(corners):
-        low, high, _ = spread[corner]
-        axes.plot([position, position], [low, high], color=colours[corner], linewidth=5, alpha=0.35,
+    offsets = {0: -0.18, 1: 0.18}
+    for (position, corner), range_number in product(enumerate(corners), RANGES):
+        place = position + offsets[range_number]
+        low, high, _ = spread[corner, range_number]
+        axes.plot([place, place], [low, high], color=colours[corner], linewidth=5, alpha=0.35,
                   solid_capstyle="butt")
-        axes.plot(position, duty[corner], "o", color=colours[corner], markersize=6)
-        if corner == TYPICAL:
-            offsets = [position + 0.18 + 0.01 * (index % 5) for index in range(len(samples))]
-            axes.plot(offsets, samples, ".", color=colours[corner], markersize=3)
+        axes.plot(place, duty[corner, range_number], MARKERS[range_number], color=colours[corner], markersize=5)
+        found = samples.get((corner, range_number), [])
+        axes.plot([place + 0.08 + 0.01 * (index % 5) for index in range(len(found))], found, ".",
+                  color=colours[corner], markersize=3)
     for limit in limits:
         axes.axhline(limit, color="tab:red", linestyle="--", linewidth=1)
     axes.set_xticks(range(len(corners)), corners)
     axes.set_xlim(-0.6, len(corners) - 0.4)
     axes.set_ylim(limits[0] - 1, limits[1] + 1)
     axes.set_ylabel("duty cycle (%)")
-    marks = [Line2D([], [], color="0.3", marker="o", linestyle="none", label="corner"),
-             Line2D([], [], color="0.3", linewidth=5, alpha=0.35, label="range of 20 mismatch samples"),
-             Line2D([], [], color="0.3", marker=".", linestyle="none", label=f"{TYPICAL} samples of the sign-off"),
-             Line2D([], [], color="tab:red", linestyle="--", label="limits")]
-    axes.legend(handles=marks, loc="upper center", bbox_to_anchor=(0.5, 0.89), ncols=2)
+    marks = [Line2D([], [], color="0.3", marker=MARKERS[range_number], linestyle="none", label=labels[range_number])
+             for range_number in RANGES]
+    marks += [Line2D([], [], color="0.3", linewidth=5, alpha=0.35,
+                     label=f"range of {MISMATCH_SAMPLES} mismatch samples"),
+              Line2D([], [], color="0.3", marker=".", linestyle="none", label=f"{TYPICAL} samples of the sign-off"),
+              Line2D([], [], color="tab:red", linestyle="--", label="limits")]
+    axes.legend(handles=marks, loc="upper center", bbox_to_anchor=(0.5, 0.89), ncols=3)
     return png(figure, run)
 
 
@@ -535,41 +652,50 @@ def build(run, signoff, root=ROOT):
     main = configs[0]
     spec_folder = signoff / main["name"] / "spec"
     corners = main["corners"]
-    figures = corner_figures(spec_folder, corners)
+    figures = corner_figures(spec_folder, main)
+    labels = crystal_labels(figures)
     colours = dict(zip(corners, COLOURS))
     if len(colours) < len(corners):
         raise DatasheetError(f"{len(corners)} corners, and colours for only {len(COLOURS)}")
 
+    wanted = list(product(corners, RANGES))
     values = read_values(spec_folder / "values.csv")
-    duty_rows = {spec["name"]: spec for spec in main["spec"] if spec["name"] in ("duty", "duty_mismatch")}
-    if len(duty_rows) != 2:
-        raise DatasheetError(f"{main['name']}: the rows duty and duty_mismatch are needed for the duty plot")
-    duty = {corner: values["duty"][corner][0] for corner in corners}
-    samples = [values["duty_mismatch"][where][0] for where in expected_where(duty_rows["duty_mismatch"], corners)]
-    limits = (duty_rows["duty"]["min"], duty_rows["duty"]["max"])
+    duty, samples = range_values(main, values, "duty.duty_pct")
+    missing = [at_text(key) for key in wanted if key not in duty]
+    if missing:
+        raise DatasheetError(f"{main['name']}: no row holds duty.duty_pct at {'; '.join(missing)}")
+    if not samples:
+        raise DatasheetError(f"{main['name']}: no row holds mismatch samples of duty.duty_pct")
+    limits = {(spec.get("min"), spec.get("max")) for spec in main["spec"] if spec.get("figure") == "duty.duty_pct"}
+    if len(limits) != 1 or None in next(iter(limits)):
+        raise DatasheetError(f"{main['name']}: the rows of duty.duty_pct need one min and max for the duty plot")
+    limits = limits.pop()
 
     log = root / MISMATCH_LOG
     nominal, spread, count = read_mismatch_log(log)
-    missing = [corner for corner in corners if corner not in spread or corner not in nominal]
+    missing = [at_text(key) for key in wanted if key not in spread or key not in nominal]
     if missing:
-        raise DatasheetError(f"{log}: no samples at {', '.join(missing)}")
-    if count != 20 * len(corners):
-        raise DatasheetError(f"{log}: {count} samples, not 20 at each of {len(corners)} corners")
-    for corner in corners:
-        if not math.isclose(nominal[corner], duty[corner], rel_tol=2e-4):
-            raise DatasheetError(f"{log}: duty at {corner} is {nominal[corner]:g}, the run's is {duty[corner]:g}; "
+        raise DatasheetError(f"{log}: no samples at {'; '.join(missing)}")
+    if count != MISMATCH_SAMPLES * len(wanted):
+        raise DatasheetError(f"{log}: {count} samples, not {MISMATCH_SAMPLES} at each of {len(corners)} corners "
+                             f"and {len(RANGES)} ranges")
+    for key in wanted:
+        corner, range_number = key
+        if not math.isclose(nominal[key], duty[key], rel_tol=2e-4):
+            raise DatasheetError(f"{log}: duty at {at_text(key)} is {nominal[key]:g}, the run's is {duty[key]:g}; "
                                  "rerun make duty-mismatch")
-        if not math.isclose(figures[corner]["duty"]["duty_pct"], duty[corner], rel_tol=1e-9):
-            raise DatasheetError(f"{spec_folder}/duty/{corner}/post.log disagrees with values.csv on duty_pct")
+        if not math.isclose(figures[range_number][corner]["duty"]["duty_pct"], duty[key], rel_tol=1e-9):
+            raise DatasheetError(f"{main['name']}: the duty bench's post.log at {at_text(key)} disagrees with "
+                                 "values.csv on duty_pct")
 
     style()
     pictures = {
-        "datasheet_rneg.png": plot_rneg(run, figures, corners, colours),
-        "datasheet_startup.png": plot_startup(run, figures, corners, colours),
-        "datasheet_pulling.png": plot_pulling(run, figures, corners, colours),
-        "datasheet_duty.png": plot_duty(run, duty, samples, spread, corners, colours, limits),
+        "datasheet_rneg.png": plot_rneg(run, figures, corners, colours, labels),
+        "datasheet_startup.png": plot_startup(run, figures, corners, colours, labels),
+        "datasheet_pulling.png": plot_pulling(run, figures, corners, colours, labels),
+        "datasheet_duty.png": plot_duty(run, duty, samples, spread, corners, colours, limits, labels),
     }
-    return render_rst(run, lines, figures, corners), pictures
+    return render_rst(run, lines, figures, corners, labels), pictures
 
 
 def main():

@@ -1,5 +1,7 @@
 import importlib.util
 import json
+import shutil
+from itertools import product
 from pathlib import Path
 
 import pytest
@@ -136,8 +138,234 @@ def test_mismatch_log(tmp_path):
              "Not a sign-off. Schematic of hipxo_bias; runs in build/signoff/duty-mismatch/spec"]
     path = tmp_path / "duty-mismatch.log"
     path.write_text("\n".join(lines) + "\n")
-    assert datasheet.read_mismatch_log(path) == ({"tt": 49.654}, {"tt": (49.239, 49.922, 0.2)}, 20)
+    assert datasheet.read_mismatch_log(path) == ({("tt", 0): 49.654}, {("tt", 0): (49.239, 49.922, 0.2)}, 20)
 
     path.write_text("\n".join(lines + ["duty ss_cold mismatch: duty_pct=49.8..(sigma 0.3)"]) + "\n")
     with pytest.raises(DatasheetError, match="duty-mismatch.log:5"):
         datasheet.read_mismatch_log(path)
+
+
+# both crystal ranges
+
+RANGE_CONFIG = CASE / "signoff" / "hipxo.toml"
+CORNERS = ("tt", "slow", "fast")
+
+
+def range_table(values=None):
+    configuration = datasheet.load_config(RANGE_CONFIG.relative_to(CASE), CASE)
+    values = datasheet.read_values(CASE / "values_range.csv") if values is None else values
+    return table(configuration, values)
+
+
+def test_where_of_rows_with_conditions():
+    where = datasheet.expected_where
+    assert where({"at": {"range": 1}}, CORNERS) == ["tt range=1", "slow range=1", "fast range=1"]
+    assert where({"corners": ["tt"], "at": {"range": [0, 1], "cpad": 2e-12}}, CORNERS) == [
+        "tt cpad=2e-12 range=0", "tt cpad=2e-12 range=1"]
+    assert where({"samples": 2, "at": {"range": 1}}, CORNERS) == ["tt range=1 sample 1", "tt range=1 sample 2"]
+    assert datasheet.run_folder("tt cpad=2e-12 range=0") == "tt_cpad_2e-12_range_0"
+    assert datasheet.run_folder("ff_hot range=1.0") == "ff_hot_range_1.0"
+
+
+@pytest.mark.parametrize("where", ["tt range", "tt range=1 range=0", "tt, range=1", "range=1"])
+def test_garbled_where_fails(where):
+    with pytest.raises(DatasheetError, match="row demo"):
+        datasheet.parse_where(where, "row demo")
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_range_rows(tmp_path, flip):
+    if flip:
+        header, *rows = (CASE / "values_range.csv").read_text().splitlines()
+        path = tmp_path / "values.csv"
+        path.write_text("\n".join([header] + rows[::-1]) + "\n")
+    lines = range_table(datasheet.read_values(path) if flip else None)
+    found = {name: (line.typical, line.worst, line.where) for name, line in lines.items()}
+    assert found["rneg"] == ("-1244.3", "-1050.2", "slow")
+    assert found["rneg_range1"] == ("-1409", "-1182.5", "slow range=1")
+    assert found["duty_range1"] == ("48.581", "47.903", "fast range=1")
+    assert found["power_down_range1"] == ("0.013", "0.66", "fast range=1")
+    assert found["rneg_pads"] == ("-1464.7 to -1208.9", "-1012.3", "slow cpad=2e-12 range=0")
+    assert found["disable_glitches"] == ("0", "0", "tt range=0")
+    assert lines["rneg_range1"].about == "Range 1: negative resistance at 25 MHz"
+
+
+@pytest.mark.parametrize("spec, better, worse", [
+    ({"name": "rneg_range1", "max": -400}, ("tt range=1", -1409.0), ("ff_hot range=1", -1182.5)),
+    ({"name": "duty_range1", "min": 45, "max": 55}, ("tt range=1", 48.581), ("fast range=1", 47.903)),
+    ({"name": "duty_range1", "min": 45, "max": 55}, ("tt range=1", 51.2), ("fast range=1", 53.9)),
+])
+def test_range_worst_in_both_orders(spec, better, worse):
+    assert datasheet.worst(spec, [better, worse]) == worse
+    assert datasheet.worst(spec, [worse, better]) == worse
+
+
+@pytest.mark.parametrize("line, message", [
+    ("rneg_range1,slow range=1", "rneg_range1 has no value at slow range=1"),
+    ("rneg_pads,fast cpad=2e-12 range=1", "rneg_pads has no value at fast cpad=2e-12 range=1"),
+])
+def test_missing_range_value_fails(tmp_path, line, message):
+    text = (CASE / "values_range.csv").read_text()
+    kept = [row for row in text.splitlines() if not row.startswith(line + ",")]
+    assert len(kept) == len(text.splitlines()) - 1
+    path = tmp_path / "values.csv"
+    path.write_text("\n".join(kept) + "\n")
+    with pytest.raises(DatasheetError, match=message):
+        range_table(datasheet.read_values(path))
+
+
+def test_value_at_range_not_asked_for_fails(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text((CASE / "values_range.csv").read_text() + "rneg_range1,tt range=0,-1244.3,Ohm,schematic\n")
+    with pytest.raises(DatasheetError, match="rneg_range1 has a value at tt range=0"):
+        range_table(datasheet.read_values(path))
+
+
+def test_mismatch_log_at_both_ranges(tmp_path):
+    nominal, spread, count = datasheet.read_mismatch_log(CASE / "duty-mismatch.log")
+    assert count == 120
+    assert set(nominal) == set(spread) == {(corner, number) for corner in CORNERS for number in (0, 1)}
+    assert nominal["fast", 1] == 47.903
+    assert spread["tt", 1] == (48.102, 49.017, 0.24)
+    assert spread["tt", 0] == (49.239, 49.922, 0.2)
+
+
+@pytest.mark.parametrize("line, message", [
+    ("duty tt: duty_pct=49.654", "duty at tt, range 0 is given twice"),
+    ("duty tt range=2.0: duty_pct=49.654", "range 2.0 is not one of 0, 1"),
+    ("duty tt cpad=2e-12 range=0.0: duty_pct=49.654", "not a corner and a range"),
+    ("duty tt range=1.0 mismatch: 2 of 20 runs failed: no line 'duty_pct = number' was printed",
+     "unreadable ranges"),
+    ("duty fast range=1.0: duty_pct=none, freq_mhz=24.998", "'none' is not a number"),
+])
+def test_garbled_mismatch_log_fails(tmp_path, line, message):
+    # the line takes the place of the log's own line for its corner and range
+    label = line.split(": ")[0] + ": "
+    lines = [text for text in (CASE / "duty-mismatch.log").read_text().splitlines() if not text.startswith(label)]
+    path = tmp_path / "duty-mismatch.log"
+    path.write_text("\n".join(lines + [line]) + "\n")
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.read_mismatch_log(path)
+
+
+# a sign-off tree of the case configuration, with the run folders that its rows ask for
+
+def make_tree(root):
+    shutil.copytree(CASE / "signoff", root / "signoff")
+    (root / "runs").mkdir()
+    shutil.copy(CASE / "duty-mismatch.log", root / "runs")
+    spec_folder = root / "build" / "hipxo" / "spec"
+    spec_folder.mkdir(parents=True)
+    shutil.copy(CASE / "values_range.csv", spec_folder / "values.csv")
+    core = root / "build" / "hipxo_core" / "spec"
+    core.mkdir(parents=True)
+    (core / "values.csv").write_text("row,where,value,unit,netlist\n"
+                                     + "".join(f"rneg,{corner},-1200,Ohm,layout\n" for corner in CORNERS))
+
+    configuration = datasheet.load_config("signoff/hipxo.toml", root)
+    values = datasheet.read_values(spec_folder / "values.csv")
+    for spec in configuration["spec"]:
+        bench = spec["figure"].split(".")[0]
+        for where in datasheet.expected_where(spec, CORNERS):
+            folder = spec_folder / bench / datasheet.run_folder(where)
+            folder.mkdir(parents=True, exist_ok=True)
+            (folder / "cells.spice").write_text(".subckt hipxo_core vdd vss xi xo\n.ends\n")
+            if bench == "idle":
+                value = values[spec["name"]][where][0]
+                (folder / "run.log").write_text(f"Note: no compatibility mode selected!\nipd_ua = {value:g}\n")
+
+    # each duty run prints what its line in the mismatch log gives
+    for text in (CASE / "duty-mismatch.log").read_text().splitlines():
+        if text.startswith("duty ") and " mismatch: " not in text:
+            where, figures = text[len("duty "):].split(": ")
+            corner, number = where.split(" range=")
+            folder = datasheet.run_folder(corner if number == "0.0" else f"{corner} range=1")
+            post = figures.replace("=", " = ").replace(", ", "\n") + "\n"
+            (spec_folder / "duty" / folder / "post.log").write_text(post)
+
+    for corner, number in product(CORNERS, (0, 1)):
+        folder = spec_folder / "model" / datasheet.run_folder(corner if number == 0 else f"{corner} range=1")
+        suffix = "_range1" if number else ""
+        model = json.loads((CASE / f"model{suffix}.json").read_text())
+        (folder / "model.json").write_text(json.dumps(model | {"corner": corner}))
+        shutil.copy(CASE / f"command{suffix}.log", folder / "command.log")
+    return root / "build"
+
+
+@pytest.fixture
+def tree(tmp_path):
+    return make_tree(tmp_path)
+
+
+def test_datasheet_at_both_ranges(tree):
+    text, pictures = datasheet.build("test run", tree, tree.parent)
+    assert ".. list-table:: Figures at each corner, range 0, 50 MHz crystal" in text
+    assert ".. list-table:: Figures at each corner, range 1, 25 MHz crystal" in text
+    assert "   * - ``rneg_pads``" in text and "     - slow cpad=2e-12 range=0" in text
+    assert "     - extracted core with schematic blocks" in text
+    assert set(pictures) == {"datasheet_rneg.png", "datasheet_startup.png", "datasheet_pulling.png",
+                             "datasheet_duty.png"}
+    for data in pictures.values():
+        assert data.startswith(b"\x89PNG") and len(data) < 80_000
+
+
+def drop_line(path, name):
+    lines = path.read_text().splitlines()
+    kept = [line for line in lines if not line.startswith(name + " ")]
+    assert len(kept) == len(lines) - 1
+    path.write_text("\n".join(kept) + "\n")
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda spec: shutil.rmtree(spec / "duty" / "slow_range_1"), "slow_range_1/post.log"),
+    (lambda spec: shutil.rmtree(spec / "idle" / "fast_range_1"), "fast_range_1/run.log"),
+    (lambda spec: (spec / "model" / "tt_range_1" / "model.json").unlink(), "tt_range_1/model.json"),
+    (lambda spec: drop_line(spec / "duty" / "fast_range_1" / "post.log", "drive_uw"), "no drive_uw"),
+    (lambda spec: drop_line(spec / "model" / "slow_range_1" / "command.log", "pulling_c2_ppm_per_pf"),
+     "no pulling_c2_ppm_per_pf"),
+    (lambda spec: drop_line(spec / "model" / "tt_range_1" / "command.log", "f_crystal_mhz"), "no f_crystal_mhz"),
+    (lambda spec: shutil.copy(spec / "model" / "fast" / "model.json", spec / "model" / "fast_range_1"),
+     "holds fast, range 0"),
+])
+def test_missing_range_run_fails(tree, change, message):
+    change(tree / "hipxo" / "spec")
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.build("test run", tree, tree.parent)
+
+
+def test_missing_range_row_fails(tree):
+    # model_agreement_range1 held at tt alone leaves no model run at range 1 elsewhere
+    config = tree.parent / "signoff" / "hipxo.toml"
+    config.write_text(config.read_text().replace('name = "model_agreement_range1"\n',
+                                                 'name = "model_agreement_range1"\ncorners = ["tt"]\n'))
+    values = tree / "hipxo" / "spec" / "values.csv"
+    dropped = ("model_agreement_range1,slow", "model_agreement_range1,fast")
+    values.write_text("\n".join(line for line in values.read_text().splitlines() if not line.startswith(dropped)) + "\n")
+    with pytest.raises(DatasheetError, match="no row runs bench model at slow, range 1"):
+        datasheet.build("test run", tree, tree.parent)
+
+
+@pytest.mark.parametrize("drop, message", [
+    ("range=1.0", "no samples at tt, range 1; slow, range 1; fast, range 1"),
+    ("duty slow range=1.0 mismatch:", "no samples at slow, range 1"),
+])
+def test_mismatch_log_without_range_1_fails(tree, drop, message):
+    log = tree.parent / "runs" / "duty-mismatch.log"
+    lines = log.read_text().splitlines()
+    log.write_text("\n".join(line for line in lines if not (line.startswith("duty ") and drop in line)) + "\n")
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.build("test run", tree, tree.parent)
+
+
+def test_mismatch_log_of_range_0_alone_fails(tree):
+    log = tree.parent / "runs" / "duty-mismatch.log"
+    log.write_text(log.read_text().replace("; 120 values from", "; 60 values from"))
+    with pytest.raises(DatasheetError, match="60 samples, not 20 at each of 3 corners and 2 ranges"):
+        datasheet.build("test run", tree, tree.parent)
+
+
+def test_stale_mismatch_log_fails(tree):
+    log = tree.parent / "runs" / "duty-mismatch.log"
+    log.write_text(log.read_text().replace("range=1.0: duty_pct=47.903", "range=1.0: duty_pct=47.95"))
+    with pytest.raises(DatasheetError, match="duty at fast, range 1 is 47.95"):
+        datasheet.build("test run", tree, tree.parent)
