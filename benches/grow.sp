@@ -39,7 +39,9 @@ xreadyload readyb ready vbench 0 sg13g2_inv_1
 
 * reltol 3e-4 and a 2 ns step ceiling. At reltol 1e-3 the run stopped on a time step too small
 * in a switching of the squarer's hysteresis loop once the counting had begun, and a 5 ns
-* ceiling also stopped on a time step too small.
+* ceiling also stopped on a time step too small. The counter's bridges make ngspice lower trtol
+* from 7 to 1, and the run needs it: with xtrtol=7, or with chgtol 1e-13, it stopped the same
+* way, and at trtol 7 the first clk_raw edge came 0.7 us later.
 .options reltol=3e-4
 
 * 3.8 tau brings xi to about 36 mv, past the squarer's threshold, and 24 us more would hold 1027

@@ -14,8 +14,10 @@ import numpy as np
 
 from hipxo import extracted, loop, measure, rawfile
 
-F_CRYSTAL = 50e6
 R_MOTIONAL = 80.0  # the bench crystal's rm
+
+# series resonance of the bench crystal of each range (benches/crystal.sp)
+CRYSTALS = {0: 50e6, 1: 25e6}
 
 
 def environment(name):
@@ -33,6 +35,19 @@ def supply():
     return float(environment("SIGNOFF_VDD"))
 
 
+def crystal_frequency():
+    """The bench crystal's frequency at the run's range. signoff sets SIGNOFF_RANGE for the rows
+    that name a range, and the decks' own default is range 0."""
+    value = os.environ.get("SIGNOFF_RANGE", "0")
+    for number, frequency in CRYSTALS.items():
+        try:
+            if float(value) == number:
+                return frequency
+        except ValueError:
+            break
+    raise measure.MeasurementError(f"SIGNOFF_RANGE is {value!r}, not one of {sorted(CRYSTALS)}")
+
+
 def plot(name, kind=None):
     plots = rawfile.read(run_folder() / name)
     if kind:
@@ -48,21 +63,26 @@ def show(name, value):
     print(f"{name} = {value:.6g}")
 
 
-def arm_resistance(ac):
+def arm_resistance(ac, f_crystal):
     """rneg_ohm of the rneg deck's ac plot: the arm's voltage per unit current of iarm."""
     arm = rawfile.vector(ac, "v(e)") - rawfile.vector(ac, "v(xi)")
-    return measure.negative_resistance(ac.scale.real, arm, np.ones_like(arm), F_CRYSTAL)
+    return measure.negative_resistance(ac.scale.real, arm, np.ones_like(arm), f_crystal)
 
 
 def rneg():
     ac = plot("rneg.raw", "ac")
-    freq = ac.scale.real
+    freq, f_crystal = ac.scale.real, crystal_frequency()
     v = rawfile.vector
-    show("rneg_ohm", arm_resistance(ac))
-    gm, lag = measure.transconductance(freq, v(ac, "i(vsense)"), v(ac, "v(drive)"), F_CRYSTAL)
+    show("rneg_ohm", arm_resistance(ac, f_crystal))
+    gm, lag = measure.transconductance(freq, v(ac, "i(vsense)"), v(ac, "v(drive)"), f_crystal)
     show("gm_ms", gm * 1e3)
     show("gm_lag_deg", lag)
-    show("rout_ohm", measure.output_resistance(freq, v(ac, "v(xor)"), np.ones(freq.size), F_CRYSTAL))
+    show("rout_ohm", measure.output_resistance(freq, v(ac, "v(xor)"), np.ones(freq.size), f_crystal))
+
+    # hipxo_cload's own capacitance at each pin, at the run's range
+    w = 2 * np.pi * f_crystal
+    for name, current in (("c1_load_pf", "i(vxic)"), ("c2_load_pf", "i(vxoc)")):
+        show(name, -measure.value_at(freq, v(ac, current), f_crystal).imag / w * 1e12)
 
     # xi-to-xo capacitance of the drawn core, which adds to the crystal's c0
     cells = run_folder() / "cells.spice"
@@ -111,9 +131,15 @@ def loop_gain(voltage, current):
 
 def loop_simulator(deck, known_freq, known_T):
     """simulate(freqs) for loop.refine: takes points of the deck's own sweep where it has them
-    and reruns the run's deck at single frequencies for the others."""
+    and reruns the run's deck at single frequencies for the others.
+
+    Each ac command solves the operating point again, and the loop's needs gmin stepping. The
+    reruns therefore carry a nodeset on every node from one operating point of the same netlist,
+    from which Newton converges at once.
+    """
     netlist = variant(deck, {})
     rounds = [0]
+    seeded = []
 
     def simulate(freqs):
         index = np.clip(np.searchsorted(known_freq, freqs), 0, known_freq.size - 1)
@@ -123,6 +149,26 @@ def loop_simulator(deck, known_freq, known_T):
         if not np.all(known):
             T[~known] = single_frequencies(freqs[~known])
         return T
+
+    def seeded_netlist():
+        if not seeded:
+            rerun(deck, "refine_op", netlist, ["op", "write refine_op.raw"])
+            plots = [p for p in rawfile.read(deck.with_name("refine_op.raw"))
+                     if p.name.lower().startswith("operating")]
+            if len(plots) != 1:
+                raise measure.MeasurementError(f"refine_op.raw holds {len(plots)} operating points")
+
+            # device-internal nodes (name#node) take no nodeset
+            nodesets = []
+            for name in plots[0].variables:
+                node = re.fullmatch(r"v\(([^#()]+)\)", name)
+                if node:
+                    value = rawfile.vector(plots[0], name).real[0]
+                    nodesets.append(f".nodeset v({node.group(1)})={value:.12g}")
+            if not nodesets:
+                raise measure.MeasurementError("refine_op.raw holds no node voltage")
+            seeded.append(netlist.replace("{control}", "\n".join(nodesets) + "\n{control}"))
+        return seeded[0]
 
     def single_frequencies(freqs):
         rounds[0] += 1
@@ -134,7 +180,7 @@ def loop_simulator(deck, known_freq, known_T):
                 values = " ".join(f"{f:.12e}" for f in freqs[chunk:chunk + 40])
                 lines += [f"foreach f {values}", "ac lin 1 $f $f",
                           f"write {name}_{run}.raw v(probe) i(vinject)", "end"]
-        rerun(deck, name, netlist, ["set appendwrite"] + lines)
+        rerun(deck, name, seeded_netlist(), ["set appendwrite"] + lines)
         voltage = rawfile.read(deck.with_name(f"{name}_0.raw"))
         current = rawfile.read(deck.with_name(f"{name}_1.raw"))
         if len(voltage) != len(freqs) or len(current) != len(freqs):
@@ -150,12 +196,12 @@ def loop_simulator(deck, known_freq, known_T):
 
 def loop_bench():
     voltage, current = plot("loop_voltage.raw", "ac"), plot("loop_current.raw", "ac")
-    coarse = voltage.scale.real
+    coarse, f_crystal = voltage.scale.real, crystal_frequency()
     simulate = loop_simulator(run_folder() / "run.sp", coarse, loop_gain(voltage, current))
 
     # refine each side of the crystal band from the deck's own grid points
-    band = 0.01 * F_CRYSTAL
-    below, above = coarse[coarse < F_CRYSTAL - band], coarse[coarse > F_CRYSTAL + band]
+    band = 0.01 * f_crystal
+    below, above = coarse[coarse < f_crystal - band], coarse[coarse > f_crystal + band]
     freq, gain = [], []
     for side in (below, above):
         if side.size < 2:
@@ -165,7 +211,7 @@ def loop_bench():
         freq.append(f)
         gain.append(T)
     freq, T = np.concatenate(freq), np.concatenate(gain)
-    db, at, kind = loop.parasitic_figure(freq, T, F_CRYSTAL)
+    db, at, kind = loop.parasitic_figure(freq, T, f_crystal)
     show("parasitic_db", db)
     show("parasitic_mhz", at / 1e6)
     print(f"parasitic_kind: {kind}, {freq.size} frequencies")
@@ -181,7 +227,7 @@ def transient(name, t_stop):
 
 def duty():
     vdd = supply()
-    tran, t = transient("duty.raw", 4.3e-6)
+    tran, t = transient("duty.raw", 215 / crystal_frequency())
     v = lambda name: rawfile.vector(tran, name).real
     clk = v("v(clk)")
     cycles = 200
@@ -208,6 +254,12 @@ def duty():
     # ripple of the bias branch carried back from the headers
     _, branch = measure.window(t, np.abs(v("i(@n.xdut.xbias.xmp2.nsg13_lv_pmos[ids])")), t0, t1)
     show("ibias_ripple_pct", 100 * (branch.max() - branch.min()) / branch.mean())
+
+    # bottom plates of the switched load units, which swing with the pins while their switches
+    # are off; the switches' junctions must stay reverse biased
+    plates = [measure.window(t, v(f"v(xdut.xcload.{plate})"), t0, t1)[1] for plate in ("p1", "p2")]
+    show("plate_min_mv", min(plate.min() for plate in plates) * 1e3)
+    show("plate_max_mv", max(plate.max() for plate in plates) * 1e3)
 
 
 def run():
@@ -257,42 +309,114 @@ def grow():
     show("first_edge_us", first * 1e6)
 
 
+def stop_times(t, en, on, clk, vdd):
+    """(en falling, on falling after it, end of the last clk pulse) of a stop run, in seconds, at
+    vdd/2. The last pulse may have ended before en fell. A run in which en never falls, on stays
+    high after it or clk is not low at its end is an error."""
+    falls = measure.crossings(t, en, vdd / 2, rising=False)
+    if not falls.size:
+        raise measure.MeasurementError("en never falls")
+    offs = measure.crossings(t, on, vdd / 2, rising=False)
+    offs = offs[offs > falls[0]]
+    if not offs.size:
+        raise measure.MeasurementError(f"on does not fall after en falls at {falls[0]:g} s")
+    if clk[-1] > 0.1 * vdd:
+        raise measure.MeasurementError("clk is not low at the end of the run")
+    ends = measure.crossings(t, clk, vdd / 2, rising=False)
+    if not ends.size:
+        raise measure.MeasurementError("clk never falls")
+    return falls[0], offs[0], ends[-1]
+
+
+def reference_edge(t, clk_raw, vdd, period, earliest, latest):
+    """The last full-swing rising edge of clk_raw after earliest that has a whole period and 1 ns
+    after it before latest."""
+    edges = measure.full_swing_rising_edges(t, clk_raw, vdd)
+    edges = edges[(edges > earliest) & (edges + period + 1e-9 < latest)]
+    if not edges.size:
+        raise measure.MeasurementError(f"no full-swing clk_raw edge from {earliest:g} s to {latest:g} s less a period")
+    return edges[-1]
+
+
+def analysis_seconds(log):
+    """ngspice's CPU time of a run, from the rusage line of its log."""
+    found = re.findall(r"Total analysis time \(seconds\) = (\S+)", Path(log).read_text())
+    if len(found) != 1:
+        raise measure.MeasurementError(f"{log} holds {len(found)} analysis times, 1 expected")
+    return float(found[0])
+
+
 def disable():
-    vdd = supply()
-    deck = run_folder() / "run.sp"
-    reference, t = transient("disable_reference.raw", 340e-9)
-    clk_raw = rawfile.vector(reference, "v(xdut.clk_raw)").real
-    rises = measure.crossings(t, clk_raw, vdd / 2, rising=True)
-    if not np.any(rises > 300e-9):
-        raise measure.MeasurementError("no rising edge of clk_raw after 300 ns in the reference run")
-    edge = rises[rises > 300e-9][0]
+    vdd, period = supply(), crystal_frequency() ** -1
+    folder = run_folder()
+    deck = folder / "run.sp"
 
-    # en falls about a rising edge of clk_raw and across the period, then two short low pulses;
-    # the offsets are at the driver's input, and en at the pin follows about 0.1 ns later
-    offsets = (-0.4e-9, -0.3e-9, -0.1e-9, 0, 0.1e-9, 0.3e-9, 5e-9, 10e-9, 15e-9)
-    cases = [(f"phase{k}", edge + offset, 1.0, 800e-9) for k, offset in enumerate(offsets)]
-    cases += [("pulse10ns", edge + 7e-9, 10e-9, 1.6e-6), ("pulse70ns", edge + 7e-9, 70e-9, 1.6e-6)]
+    # the deck's own run has en falling at 200 ns; its clk_raw edges before then place the others.
+    # The kick ends at 100 ns, and the bench's first clk pulse, from the operating point, may be
+    # short, so glitches are counted from 100 ns and the reference edge comes 20 ns later or more.
+    fixed = plot("disable_fixed.raw", "transient")
+    t = fixed.scale.real
+    v = lambda vector: rawfile.vector(fixed, vector).real
+    t_fixed, t_kick = 200e-9, 100e-9
+    driver = measure.crossings(t, v("v(en)"), vdd / 2, rising=False)[0] - (t_fixed + 25e-12)
+    edge = reference_edge(t, v("v(xdut.clk_raw)"), vdd, period, t_kick + 20e-9, t_fixed)
 
-    total = 0
-    for name, t_fall, t_low, t_stop in cases:
-        netlist = variant(deck, {"t_fall": t_fall, "t_low": t_low})
+    # en at the pin falls about a rising edge of clk_raw (the synchroniser's window) and at four
+    # phases across the period, then two short low pulses; the driver's delay is taken off t_fall
+    offsets = {"edge_before": -0.3e-9, "edge": 0, "edge_after": 0.3e-9, "quarter": period / 4,
+               "half": period / 2, "three_quarter": 3 * period / 4}
+    stops = [(name, edge + offset - driver, None) for name, offset in offsets.items()]
+    pulses = [("pulse10ns", edge + 7e-9 - driver, 10e-9), ("pulse70ns", edge + 7e-9 - driver, 70e-9)]
+
+    # a stop ends 4.5 periods after en at most, so a stop run ends 60 ns after that; a pulse run
+    # ends once fb has risen at the restart, within 3 us
+    for name, t_fall, t_low in stops + pulses:
+        if t_low is None:
+            control = [f"tran 100p {t_fall + 4.5 * period + 60e-9:.6g} 0 0.5n"]
+        else:
+            control = [f"stop when v(xdut.fb) > {0.9 * vdd:.6g} when time > {t_fall:.6g}",
+                       f"tran 100p {t_fall + 3e-6:.6g} 0 0.5n"]
+        netlist = variant(deck, {"t_fall": t_fall, "t_low": 1.0 if t_low is None else t_low})
         rerun(deck, f"disable_{name}", netlist, [
-            "save v(clk) v(en) v(xdut.clk_raw)", f"tran 100p {t_stop:.6g} 0 0.5n",
+            "save v(clk) v(en) v(xdut.clk_raw) v(xdut.release) v(xdut.on) v(xdut.fb)", *control,
             f"write disable_{name}.raw"])
-        tran, t = transient(f"disable_{name}.raw", t_stop)
+
+    total, seconds = 0, 0.0
+    for name, _, t_low in [("fixed", t_fixed, None)] + stops + pulses:
+        tran = plot(f"disable_{name}.raw", "transient")
+        t = tran.scale.real
         v = lambda vector: rawfile.vector(tran, vector).real
-        clk, en = v("v(clk)"), v("v(en)")
-        fall = measure.crossings(t, en, vdd / 2, rising=False)[0]
+        clk, on = v("v(clk)"), v("v(xdut.on)")
+        fall, off, clk_end = stop_times(t, v("v(en)"), on, clk, vdd)
+        if t_low is None and t[-1] < off + 30e-9:
+            raise measure.MeasurementError(f"{name}: the run ends {(t[-1] - off) * 1e9:.3g} ns after on falls, 30 ns needed")
         raw_edges = measure.crossings(t, v("v(xdut.clk_raw)"), vdd / 2, rising=True)
         nearest = raw_edges[np.argmin(np.abs(raw_edges - fall))]
-        count = measure.glitches(t, clk, vdd, 1 / 50e6)
-        pulses = measure.crossings(t, clk, vdd / 2, rising=True)
-        if clk[-1] > 0.1 * vdd:
-            raise measure.MeasurementError(f"{name}: clk is not low at the end of the run")
+        count = measure.glitches(t, clk, vdd, period, t_kick)
+        rises = measure.crossings(t, clk, vdd / 2, rising=True)
         show(f"offset_ns_{name}", (fall - nearest) * 1e9)
+        show(f"en_to_on_ns_{name}", (off - fall) * 1e9)
+        show(f"en_to_clk_end_ns_{name}", (clk_end - fall) * 1e9)
         show(f"glitches_{name}", count)
-        show(f"pulses_after_en_{name}", np.sum(pulses > fall))
+        show(f"pulses_after_en_{name}", np.sum(rises > fall))
+
+        # a short pulse is a full stop: on rises again only once en is back, and fb with it
+        if t_low is not None:
+            restarts = measure.crossings(t, on, vdd / 2, rising=True)
+            restarts = restarts[restarts > off]
+            fb_rises = measure.crossings(t, v("v(xdut.fb)"), vdd / 2, rising=True)
+            if not restarts.size or restarts[0] < fall + t_low:
+                raise measure.MeasurementError(f"{name}: on does not rise again after en returns")
+            if not np.any(fb_rises >= restarts[0] - 1e-9):
+                raise measure.MeasurementError(f"{name}: no fb pulse at the restart")
+            show(f"restart_ns_{name}", (restarts[0] - fall) * 1e9)
+
+        log = folder / ("run.log" if name == "fixed" else f"disable_{name}.log")
+        cpu = analysis_seconds(log)
+        print(f"cpu {name}: {cpu:.1f} s for {t[-1] * 1e9:.0f} ns")
         total += count
+        seconds += cpu
+    print(f"cpu all runs: {seconds:.1f} s")
     show("glitches", total)
 
 
