@@ -13,6 +13,10 @@
 * trapezoidal integration at a 0.5 ns ceiling, as the other crystal transients
 .options method=trap reltol=3e-3
 
+* the counter's bridges make ngspice lower trtol from 7 to 1 for the whole circuit. The squarer
+* does not switch in this run, and trtol 7 halves its time with the same figures.
+.options xtrtol=7
+
 * the final bias is an operating point of this deck with enable_at_start=1, run by the post
 .param kick=0 kick_cold=0 enable_at_start=0
 
