@@ -46,8 +46,8 @@ pad-sweep: build
 	signoff sim $(CONFIG) rneg --corner $(CORNERS) --at range=0,1 --at cpad=0,2e-12,4e-12,6e-12,8e-12 \
 	  --samples 0 -j $(JOBS) --out build/signoff/pad-sweep | tee runs/pad-sweep.log
 
-# the shortest bench of each block once at the corner crossings, and the fast-bias one-shot at
-# its shortest; outside CI, with its log kept in runs/
+# the shortest bench of each block once at the corner crossings, the fast-bias one-shot at its
+# shortest, and the benches that range 1 changes at range 1; outside CI, with its log kept in runs/
 CROSSINGS := ss_bcs_cold,ss_bcs_hot,ff_low_hot,ff_wcs_cold,ff_wcs_hot
 crossings: build
 	@mkdir -p runs
@@ -55,6 +55,8 @@ crossings: build
 	  --samples 0 -j $(JOBS) --out build/signoff/crossings | tee runs/crossings.log
 	signoff sim crossings/hipxo_crossings.toml wake --corner ff_hot,tt_bcs_fb,ss_bcs_fb \
 	  --samples 0 -j $(JOBS) --out build/signoff/crossings_fb | tee -a runs/crossings.log
+	signoff sim crossings/hipxo_crossings.toml rneg loop wake idle --corner $(CROSSINGS) --at range=1 \
+	  --samples 0 -j $(JOBS) --out build/signoff/crossings_range1 | tee -a runs/crossings.log
 
 clean:
 	rm -rf build
