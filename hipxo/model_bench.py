@@ -105,7 +105,10 @@ def core_current(log, name):
     if not match:
         raise measure.MeasurementError(f"the {name} deck prints no idd_core_ma")
     current = float(match.group(1))
-    if not current > 0.1:
+
+    # an unpowered deck draws leakage only; a weak but powered core is the model's to judge, as a
+    # reference a decade off leaves 20 uA to 90 uA there
+    if not current > 1e-3:
         raise measure.MeasurementError(f"the core draws {current:g} mA in the {name} deck, so it is not running")
     return current
 

@@ -247,6 +247,7 @@ def test_noise_log_needs_sparse(tmp_path):
 
 def test_core_current():
     assert model_bench.core_current("idd_core_ma = 1.1827152438e+00\n", "model_ac") == pytest.approx(1.1827152438)
+    assert model_bench.core_current("idd_core_ma = 1.86e-02\n", "model_ac") == pytest.approx(0.0186)
     with pytest.raises(MeasurementError, match="not running"):
         model_bench.core_current("idd_core_ma = 3.1e-09\n", "model_noise")
     with pytest.raises(MeasurementError, match="prints no"):
