@@ -22,6 +22,11 @@
 * en falls at t_fall and stays low for t_low
 venin enin 0 pulse({vdd} 0 {t_fall} 50p 50p {t_low} 1)
 
+* en is high at the operating point, where the stop latch of hipxo_ctrl can hold either state;
+* the nodeset starts it running. Without it the operating point failed for two mismatch samples
+* at ss_cold, and other samples stopped on a time step too small at the latch's node.
+.nodeset v(xdut.xctrl.stop)=0 v(xdut.xctrl.hold)={vdd}
+
 * this run has en falling at 200 ns and ends 4.5 periods and 60 ns later, once on must have
 * fallen; the post takes its clk_raw edges before 200 ns as the reference of the other runs
 .csparam t_stop = {t_fall + 4.5/xtal_fs + 60n}

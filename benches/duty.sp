@@ -28,6 +28,11 @@
 
 venin enin 0 {vdd}
 
+* en is high at the operating point, where the stop latch of hipxo_ctrl can hold either state;
+* the nodeset starts it running. Without it the operating point failed for two mismatch samples
+* at ss_cold, and other samples stopped on a time step too small at the latch's node.
+.nodeset v(xdut.xctrl.stop)=0 v(xdut.xctrl.hold)={vdd}
+
 * 215 periods at a 0.2 ns ceiling at either range. At 0.4 ns and 25 mhz, with its longer steps
 * into the edges, the clock gate's latch flipped on a rising clk_raw edge at ff_hot and dropped
 * pulses, and the runs at ff_cold stopped on a time step too small.

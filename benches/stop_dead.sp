@@ -33,6 +33,11 @@ vcut cut 0 pwl(0 1 150n 1 151n 0)
 
 * en falls at 200 ns
 venin enin 0 pwl(0 {vdd} 200n {vdd} 200.05n 0)
+
+* en is high at the operating point, where the stop latch of hipxo_ctrl can hold either state;
+* the nodeset starts it running. Without it the operating point failed for two mismatch samples
+* at ss_cold, and other samples stopped on a time step too small at the latch's node.
+.nodeset v(xdut.xctrl.stop)=0 v(xdut.xctrl.hold)={vdd}
 .csparam half = {vdd/2}
 
 * The run pauses when done rises, once the stop timer has run out, and goes on for 500 ns; the

@@ -25,13 +25,13 @@ xc1bb xi p1 cap_cmim w=40u l=40u $ 2.4 pf unit, 40 um square
 xc1bc xi p1 cap_cmim w=40u l=40u $ 2.4 pf unit, 40 um square
 xc1bd xi p1 cap_cmim w=40u l=40u $ 2.4 pf unit, 40 um square
 xc1be xi p1 cap_cmim w=40u l=40u $ 2.4 pf unit, 40 um square
-xs1 p1 sw vss vss sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p ad=6.8p ps=41.4u pd=41.4u $ 36 ohm at ss_cold, 43 at ss_hot; minimum l, which leaks least in this kit
+xs1 p1 sw vss vss sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p ad=6.8p ps=41.4u pd=41.4u $ 33 ohm at ss_cold, 41 at ss_hot; minimum l, which leaks least in this kit
 
 * c2b, 6 pf on xo, bottom plate p2 switched to vss in range 1
 xc2ba xo p2 cap_cmim w=36.5u l=36.5u $ 2 pf unit
 xc2bb xo p2 cap_cmim w=36.5u l=36.5u $ 2 pf unit
 xc2bc xo p2 cap_cmim w=36.5u l=36.5u $ 2 pf unit
-xs2 p2 sw vss vss sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u $ 72 ohm at ss_cold, 87 at ss_hot
+xs2 p2 sw vss vss sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u $ 67 ohm at ss_cold, 82 at ss_hot
 
 * bottom plates and switch drains, estimated
 xwp1 p1 vss cparasitic c=80f
@@ -48,7 +48,7 @@ xnd sw rangeb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u 
 * in range 1, where the switches hold the plates.
 xpm top sw vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ cuts the divider in range 1
 xrt top mid vss rhigh w=0.5u l=1000u b=0 $ 2.7 m, 0.37 ua at ff_hot
-xrm mid vss vss rhigh w=0.5u l=1000u b=0 $ as xrt; 0.9 m source, 40 mv drop for the switches' 45 na off-current at ff_hot
+xrm mid vss vss rhigh w=0.5u l=1000u b=0 $ as xrt; 0.9 m source, which the switches' 65 na off-current at ff_hot pulls down by 60 mv
 xcm mid vss cap_cmim w=10u l=10u $ 150 ff, holds mid against the plates' swing through xrp1 and xrp2
 xrp1 p1 mid vss rhigh w=0.5u l=368u b=0 $ 1 m, far above 1/(w cpar) of the plate, so the off unit adds no loss
 xrp2 p2 mid vss rhigh w=0.5u l=368u b=0 $ as xrp1
