@@ -2,7 +2,8 @@ HIPXO datasheet
 ===============
 
 HIPXO is a 50 MHz Pierce crystal oscillator hard macro for IHP SG13G2 on sg13_lv devices. It is
-the reference clock of a chip that powers its clock down between bursts. With ``en`` low it draws
+the reference clock of a chip that powers its clock down between bursts. A second range, selected
+by ``range``, switches more load capacitance onto the pins for 24 MHz to 27 MHz crystals. With ``en`` low it draws
 leakage only. After ``en`` rises it restores its bias within 2 us, lets the crystal's oscillation
 grow from rest, counts 1024 oscillator cycles and then releases a glitch-free clock on ``clk``.
 
@@ -17,15 +18,15 @@ Block diagram
 
 ::
 
-    en --> hipxo_ctrl --> on, onb, on3, fb, fbb, run
-           hipxo_bias --> pbias (constant gm on rppd)
+    en, release, clk_raw --> hipxo_ctrl --> on, onb, on3, fb, fbb, run
+                             hipxo_bias --> pbias (constant gm on rppd)
 
                 +------------------ hipxo_core ------------------+
     xi --+------| stage 1 --> stage 2 (RF || CF) --> stage 3     |------+-- xo
          |      | RB from xo to xi, pbias filtered at the headers |      |
          |      +------------------------------------------------+      |
          +----- hipxo_fastbias (replica, pin switches, pull-downs) -----+
-         +----- hipxo_cload: C1 24 pF                  C2 12 pF --------+
+         +----- hipxo_cload: C1 24 (36) pF        C2 12 (18) pF, range -+
          |
          +--> hipxo_squarer (on, on3) --> clk_raw --+--> hipxo_qual (run, rst_n = on) --> release
                                                     +--> sg13g2_lgcp_1 --> sg13g2_buf_4 --> clk
@@ -49,6 +50,10 @@ Pins
      - High runs the oscillator, low powers the whole macro down. It is asynchronous, and any low
        level is a full stop. It must be low while vdd ramps, because the macro has no power-on
        reset.
+   * - range
+     - input
+     - Crystal range: 0 for a 50 MHz crystal (C1 24 pF, C2 12 pF), 1 for a 24 MHz to 27 MHz
+       crystal (C1 36 pF, C2 18 pF). Static, and changed only while ``en`` is low.
    * - xi
      - analog
      - Crystal, amplifier input and C1.
@@ -79,15 +84,23 @@ Operating conditions
    * - Temperature
      - −40 C to 85 C
      -
-   * - Crystal
+   * - Crystal, range 0
      - 50 MHz fundamental, motional resistance up to 80 Ω
      - C0 1.5 pF, load 8 pF, lead up to 25 nH
+   * - Crystal, range 1
+     - 24 MHz to 27 MHz fundamental, motional resistance up to 80 Ω
+     - C0 2 pF, load 12 pF, lead up to 25 nH
    * - Crystal drive level rating
-     - at least 360 uW
+     - at least 360 uW (range 0), 330 uW (range 1)
      - the amplifier does not limit the amplitude
+   * - Pad and ESD capacitance
+     - up to 8 pF from each of xi and xo to vss
+     - see "Pad capacitance"
 
-The characteristics below were simulated with a bench crystal of Rm = 80 Ω, Cm = 3 fF,
-Lm = 3.377 mH, C0 = 1.5 pF and a 25 nH lead, whose series resonance is 50.000 MHz.
+The characteristics below were simulated with two bench crystals, each with Rm = 80 Ω and a
+25 nH lead: at range 0, Cm = 3 fF, Lm = 3.377 mH and C0 = 1.5 pF, whose series resonance is
+50.000 MHz, and at range 1, Cm = 4 fF, Lm = 10.13 mH and C0 = 2 pF, whose series resonance is
+25.000 MHz.
 
 Operation
 ---------
@@ -105,8 +118,19 @@ the time constant was 5.7 us at tt and the threshold 37 mV to 40 mV (model bench
 its synchroniser, ``release`` rises and the clock gate passes whole pulses to ``clk``.
 
 When ``en`` falls, ``release`` is cleared on a rising edge of ``clk_raw`` after the synchroniser,
-so the gate closes between pulses. ``on`` falls after a delay of 100 ns or more in hipxo_ctrl,
-and the analog blocks stop.
+so the gate closes between pulses. ``on`` falls once ``release`` and ``clk_raw`` are both low,
+within 4.5 oscillator periods, and the analog blocks stop. The clock gate's latch then already
+holds ``release`` low, so the last clk pulse is whole. If ``clk_raw`` has stopped, for example
+with a failed or missing crystal, the stop timer of hipxo_ctrl ends the stop 0.48 us (ff_hot) to
+1.6 us (ss_cold) after ``en`` falls. Any low level of ``en`` is a full stop: the macro starts
+again only once the stop timer has run out, 0.8 us (ff_hot) to 2.0 us (ss_cold) after ``en``
+fell, with a fresh fast-bias pulse. These times come from runs of hipxo_ctrl alone and of the
+disable bench (signoff sim at tt and ff_hot while the stop logic was built).
+
+``range`` selects the load. At range 1 an NMOS switch ties the bottom plate of C1b (12 pF) on xi
+and of C2b (6 pF) on xo to vss. At range 0 the switches are off, and the bottom plates are held
+at mid-supply from a divider of their own through 1 MΩ, so the off units add about 0.18 pF on xi
+and 0.10 pF on xo and no DC path reaches a pin. ``range`` must not change while ``en`` is high.
 
 Electrical characteristics
 --------------------------
@@ -129,36 +153,82 @@ from:
 Notes on the figures
 --------------------
 
-The figures in these notes come from the CI of 9e0a56f, as do the tables above.
+The figures in these notes come from the clean-clone CI of 2cfa3f7. The tables above name the
+run that they come from.
 
-The model's negative resistance at 50 MHz is that of the TICF's equations with the admittances of
-the drawn core's stages, of RF and CF and of its pins, in the crystal network with the loads of
-the other blocks. It agrees with the transistors' own figure within 2.5% at every corner. Below
-40 mV to 80 mV at xi the transconductance grows slightly with amplitude before it limits, so the
-largest negative resistance lies there.
+The model's negative resistance at the crystal's frequency is that of the TICF's equations with
+the admittances of the drawn core's stages, of RF and CF and of its pins, in the crystal network
+with the loads of the other blocks. It agrees with the transistors' own figure within 2.5% at
+every corner at range 0 and within 1.6% at range 1. Below 40 mV to 80 mV at xi the
+transconductance grows slightly with amplitude before it limits, so the largest negative
+resistance lies there. At 25 MHz the amplifier's phase lag is about half that at 50 MHz (8.6° to
+16° against 19° to 28°), and range 1 sees −1061 Ω to −1566 Ω.
 
-The start-up time is the model's. The crystal starts from its thermal motional current, sqrt(kT/Lm)
-or about 1.1 nA rms, which puts 0.10 uV to 0.18 uV on xi. The growth to the squarer's threshold
-takes 70 us to 99 us, the bias's 2 us of wake come before it, and the 1024 counted cycles with
-four more for the synchroniser and the clock gate add 20.6 us.
+The start-up time is the model's. The crystal starts from its thermal motional current,
+sqrt(kT/Lm), which puts a fraction of a microvolt on xi. The growth to the squarer's threshold
+takes 70 us to 98 us at range 0 and 170 us to 280 us at range 1, where Lm is three times larger
+and the envelope's time constant 2·Lm/(\|Rneg\| − Rm) grows with it. The bias's 2 us of wake
+come before it, and the 1024 counted cycles with four more for the synchroniser and the clock
+gate add 20.6 us at 50 MHz and 41.1 us at 25 MHz.
 
-The transistor benches read the oscillation frequency 250 ppm to 320 ppm below the model's, at
-every corner. Trapezoidal integration at the 0.2 ns step ceiling that the crystal's damping
-requires lengthens the period by about (ωh)²/12, 330 ppm at 50 MHz. The model gives the
-frequency of the network itself, 96 ppm to 108 ppm above series resonance, and its pulling
-figures. The amplifier's phase lag adds an inductive part to the network, so pulling
-is smaller than the series-resonance formula gives for the loads alone (−1.8 ppm per pF of C1 and
-−7.4 ppm per pF of C2).
+The transistor benches read the oscillation frequency 230 ppm to 310 ppm below the model's at
+range 0 and 75 ppm to 90 ppm below it at range 1. Trapezoidal integration at the 0.2 ns step ceiling that the crystal's damping
+requires lengthens the period by about (ωh)²/12, 330 ppm at 50 MHz and 82 ppm at 25 MHz. The
+model gives the frequency of the network itself, 74 ppm to 86 ppm above series resonance at
+range 0 and 104 ppm to 124 ppm at range 1, and its pulling figures. The amplifier's phase lag
+adds an inductive part to the network, so pulling is smaller than the series-resonance formula
+gives for the loads alone.
 
 The phase noise is an estimate. ngspice has no periodic noise analysis and its devices are
 silent in transient, so Leeson's formula is fed from a .noise run: the amplifier's noise seen by
-the motional arm gives a noise factor of 31 dB to 33 dB, the core's input noise has a flicker
+the motional arm gives a noise factor of 31 dB to 35 dB, the core's input noise has a flicker
 corner of 7.5 MHz to 20 MHz, and the loaded Q is that of the crystal. The flicker term, taken in
 full as Leeson's formula does, sets the estimate at 1 kHz, 39 dB to 43 dB above the
-white-noise-only figure beside it. The estimate misses the stretch row of −135 dBc/Hz.
+white-noise-only figure beside it. The estimate misses the stretch row of −135 dBc/Hz at both ranges. It takes
+the model's drive level, which lies under the duty bench's (the model drives xo as a sine past
+the rails, where the transistors' xo clips), so at range 1 it is pessimistic by up to 3 dB.
 
-The drive level in the crystal reaches 354 uW at ff_hot, because nothing in the amplifier
-limits the amplitude. The crystal must be rated for it.
+The drive level in the crystal reaches 354 uW at ff_hot at range 0 and 322 uW at range 1,
+because nothing in the amplifier limits the amplitude: xo swings from rail to rail at both
+ranges. The crystal must be rated for it. The duty bench's figures at each corner are in the
+tables above.
+
+Pad capacitance
+---------------
+
+Pads and ESD devices at xi and xo add to C1 and C2. The rneg_pads row holds the negative
+resistance with 2 pF more from each pin to vss at every corner and both ranges (−1024 Ω at
+ss_cold, range 0, at worst), and ``make pad-sweep`` ran 0 pF to 8 pF (runs/pad-sweep.log, on the
+tree of 2cfa3f7):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Added at each pin
+     - Worst rneg, range 0
+     - Worst rneg, range 1
+   * - 0 pF
+     - −992 Ω (ff_cold)
+     - −1061 Ω (ff_cold)
+   * - 2 pF
+     - −1024 Ω (ss_cold)
+     - −1185 Ω (ff_cold)
+   * - 4 pF
+     - −897 Ω (ss_cold)
+     - −1289 Ω (ff_cold)
+   * - 6 pF
+     - −781 Ω (ss_cold)
+     - −1347 Ω (ss_cold)
+   * - 8 pF
+     - −681 Ω (ss_cold)
+     - −1271 Ω (ss_cold)
+
+Each pin may take up to 8 pF. The pads also pull the frequency: each pF at xo moves it by −3.4 to
+−4.3 ppm at range 0 and −2.9 to −4.0 ppm at range 1, and each pF at xi by −0.7 to +0.5 ppm at
+range 0 and −0.5 to −0.9 ppm at range 1 (the model's pulling at the five corners), so the
+crystal's load must be specified with the pads counted. The tables above give the pulling at
+each corner.
 
 Layout
 ------

@@ -2,8 +2,9 @@ Design review
 =============
 
 The findings of the plan's review, the cases of its second review, those of the review of the
-whole circuit and those met while building the model, the counter's benches and its flow, in
-the terms of this design. Each row names the case that failed on paper, the answer in the circuit or logic, and the
+whole circuit, those met while building the model, the counter's benches and its flow, and
+those of the reviews of the specification as built (R10 to R12) and of the plan for the second
+crystal range (P1 to P5), in the terms of this design. Each row names the case that failed on paper, the answer in the circuit or logic, and the
 bench or row that covers it.
 
 .. list-table::
@@ -59,14 +60,19 @@ bench or row that covers it.
    * - 7
      - Rows of kind models are not judged on the extracted core.
      - serious, accepted in part
-     - The core is not drawn yet, so its rows run on the schematic; the layout item is on the
-       pending list.
-     - pending list
+     - The core is drawn (layout/hipxo_core.tcl). The main configuration simulates its
+       extraction through its layout key, and signoff/hipxo_core.toml, of kind analog, holds its
+       DRC, LVS and rneg on the drawn core alone. The other blocks stay schematics with
+       estimated wire loads until they are drawn, and the pending list names each of them.
+     - rneg and parasitic rows on the extracted core; the hipxo_core configuration
    * - 8
      - CI time over budget.
-     - rejected
-     - duty_mismatch runs 20 samples at the typical corner only.
-     - CI time printed by .ci/run
+     - serious
+     - Rejected at first on a tally of 110 CPU-minutes, since duty_mismatch runs 20 samples at
+       the typical corner only. The first clean-clone CI took about 220 ngspice core-minutes,
+       so the finding stood (R3.9, R4.7, P5). The transient benches were made cheaper and
+       .ci/run prints the sum, which is still not reliably under 120 core-minutes.
+     - .ci/run prints the ngspice CPU sum; ci_cpu_time in the pending list
    * - 9
      - A phase-lag budget of 15° is out of reach.
      - moderate
@@ -83,8 +89,8 @@ bench or row that covers it.
        oscillator; a 70 ns pulse clears release but never resets the count.
      - serious
      - hipxo_ctrl latches any low level of en as a full stop: run (the counter's enable) falls
-       at once, on falls after the stop timer and stays low until the second threshold, and
-       fb starts from the rising edge of on.
+       at once, on falls once release and clk_raw are low (or when the stop timer runs out) and
+       stays low until the timer's second threshold, and fb starts from the rising edge of on.
      - disable bench, short pulses of 10 ns and 70 ns
    * - R2.2
      - The loop sweep can step over the lead-inductance resonance and read a mode at the edge
@@ -236,6 +242,69 @@ bench or row that covers it.
        bench, gear or trapezoidal, stopped on a time step too small, and a 0.25 ns ceiling in
        the duty bench saved no time.
      - .ci/run prints the ngspice CPU sum
+   * - R10
+     - release clears on the third or fourth rising clk_raw edge after en falls. At ff_hot the
+       last clk pulse ended 50 ns to 70 ns after en and on fell about 110 ns after en, a margin
+       of 52 ns that a 40 ns period barely keeps.
+     - moderate
+     - on falls only once release is low and clk_raw is low (a NOR in hipxo_ctrl), so the clock
+       gate's latch already holds release low when the squarer stops. If clk_raw has stopped
+       with release high, the stop timer ends the stop 480 ns (ff_hot) to 1.6 us (ss_cold)
+       after en.
+     - disable_glitches at tt and ff_hot at both ranges; power_down_dead_crystal with the
+       crystal cut off while clk is released
+   * - R11
+     - Pads and ESD devices add 1 pF to 2 pF at xi and xo, which no bench held, so a user
+       cannot tell how much of C1 and C2 they may take.
+     - moderate
+     - rneg with 2 pF more from each pin to vss at both ranges and every corner. make pad-sweep
+       runs 0 pF to 8 pF, and the datasheet gives the pins' allowance and the model's pulling
+       per pF at each pin.
+     - rneg_pads row; runs/pad-sweep.log
+   * - R12
+     - Rows 7 and 8 of this table still said that the core was not drawn and that the CI time
+       finding was rejected.
+     - low
+     - Both rows restated.
+     - this table
+   * - P1
+     - At 25 MHz release clears up to 190 ns after en falls, later than on at ff_hot (about
+       110 ns), so the squarer cuts the last passed pulse at every stop in range 1.
+     - serious
+     - As R10.
+     - disable_glitches at range 1, tt and ff_hot, with en at 0.3 ns before, at and 0.3 ns after
+       a rising clk_raw edge and at a quarter, half and three quarters of a period
+   * - P2
+     - A resistor from C1b's bottom plate to xi is a DC load from xi to vss in range 1 and pulls
+       xo off VM through RB; a 5 Ω switch leaks 0.1 uA to 0.3 uA at ff_hot.
+     - serious
+     - Switches of 20 um (C1b) and 10 um (C2b) at minimum length, 33 Ω and 67 Ω at ss_cold. The
+       off plates are held at mid-supply through 1 MΩ of rhigh from a divider of their own,
+       which range 1 cuts, so nothing of the switched units touches a pin at DC.
+     - xo_bias_range1 row (xo at range 1 against range 0), power_down and power_down_range1
+       rows, switch resistances and plate swing printed by the rneg and duty benches
+   * - P3
+     - The macro's area budget left out the counter's flow die of 19,070 um².
+     - moderate
+     - 0.1 mm², with the counter's die shrunk to what its cells and grid need.
+     - the assembled macro's area, once the macro is drawn (pending list)
+   * - P4
+     - A drive target of 200 uW needs about 0.7 V peak at xo in range 1, and ss_cold gives only
+       91 uW at range 0, so a regulator set there would never act.
+     - moderate
+     - Regulation is later work, with targets as xi amplitudes. The duty bench prints the drive
+       at each range and corner. Range 1 drives the crystal with 126 uW (ss_cold) to 322 uW
+       (ff_hot), above the plan's 130 uW to 170 uW, since xo swings from rail to rail at both
+       ranges.
+     - drive_uw of the duty bench at both ranges; the datasheet
+   * - P5
+     - The range-1 rows add about 35 core-minutes to a CI that takes 111 to 126.
+     - moderate
+     - The loop bench's refinement starts from one operating point (twelve times faster) and
+       the wake bench runs at trtol 7 (half the time). The duty bench at range 1 needs the
+       0.2 ns ceiling of range 0 rather than 0.4 ns, so its five runs take about 19
+       core-minutes, and the range-1 rows together exceed the 20 core-minutes planned.
+     - .ci/run prints the ngspice CPU sum; ci_cpu_time in the pending list
 
 The crossings of the specification's ranges (slow transistors at 1.08 V with bcs passives at
 −40 C and 85 C, fast transistors at 1.08 V and 85 C with bcs passives, fast transistors at

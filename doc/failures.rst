@@ -310,3 +310,113 @@ Shared network include lost its supply
    noise deck still ran with the macro unpowered, and only the flicker-corner check failed (a
    signoff sim run at tt). Included files are now inlined whole, and the AC and noise decks print
    the core's supply current, which the bench holds above 0.1 mA.
+
+Runt clk pulse at every stop in range 1
+   release clears on the third or fourth rising clk_raw edge after en falls, and on used to fall
+   a fixed delay after en, about 110 ns at ff_hot. At 25 MHz release clears up to 190 ns after
+   en, so the squarer would have stopped while the gate still passed the last pulse. on now
+   falls only once release and clk_raw are both low, or when the stop timer runs out after
+   480 ns (ff_hot) to 1.6 us (ss_cold) if the clock has stopped. The stop timer's resistor grew
+   from 380 kΩ to 1.5 MΩ for that bound, so a restart after a short low pulse on en now comes
+   0.82 us (ff_hot) to 1.97 us (ss_cold) after en fell, where it came 0.21 us to 0.50 us.
+
+Stop timer drew current for microseconds
+   With the four times slower timer, its node stayed between the two thresholds for 0.4 us to
+   1 us, and the inverter of the first threshold drew up to 47 uA at ff_hot, with a tail that
+   took 2 us more to fall under 0.1 uA (runs of hipxo_ctrl alone). An NMOS gated by done now
+   empties the timer once it has run out, and the block draws 67 nA at ff_hot 100 ns later.
+
+Short first clk pulse in the disable bench at range 1
+   At range 1 the operating point left clk_raw high at time zero, and the first low interval
+   lasted 10.8 ns, so every stop case counted one glitch (signoff sim disable at tt, range 1,
+   first form of the bench). That pulse is the bench's start, not the stop. Glitches are now
+   counted from the end of the kick at 100 ns, and the reference edge lies 20 ns later or more.
+
+Counter leakage missing from the dead-crystal current
+   The first stop_dead bench used the released counter under Icarus and read 0.33 uA at ff_hot,
+   range 1, against 0.647 uA in the idle bench, whose counter is kit cells at transistor level.
+   stop_dead now uses the kit cells too, started released through .ic on the latch nodes of
+   three flops, and reads 0.656 uA. A run whose counter does not start released fails, since
+   release must then fall after en.
+
+Time step too small in the dead-crystal run
+   With the counter as kit cells, trapezoidal integration at reltol 3e-3 stopped 47 ns into the
+   run at ff_hot, range 0, at a clk_raw edge. stop_dead runs at reltol 1e-3, which passes at tt
+   and ff_hot at both ranges.
+
+Clock gate dropped pulses at 25 MHz with a 0.4 ns ceiling
+   The duty bench at range 1 first kept 100 steps a period, a 0.4 ns ceiling. At ff_hot and
+   ff_cold with the settled amplitude the clock gate's latch flipped on a rising clk_raw edge and
+   dropped one or two clk pulses in 200, which read as 24.506 MHz and 24.873 MHz, while clk_raw
+   toggled every period; other kicks stopped on a time step too small. The same run at reltol
+   1e-3 passed every pulse (scratch reruns of the ff_hot deck with the gate's nodes saved), so
+   the flip is the integration's, as in "Trapezoidal ringing through the clock gate". Range 1
+   now keeps the 0.2 ns ceiling of range 0, which passes at every corner and costs 212 s to
+   260 s a run at tt against about 300 s at reltol 1e-3.
+
+Range-1 kicks left the oscillation growing
+   The first kick at range 1 was scaled from range 0 by the motional inductance and gave
+   rneg_large_ohm of −117 Ω at tt, so the amplitude was still growing through the 200 cycles.
+   Runs at two kicks per corner (signoff sim duty at range 1) put the settled motional current at
+   2.42 mA at tt, 1.78 mA at ss_cold, 2.20 mA at ss_hot, 2.59 mA at ff_cold and 2.84 mA at
+   ff_hot, where rneg_large_ohm reads −75 Ω to −80 Ω. Range 1 drives the crystal harder than the
+   plan's 130 uW to 170 uW, 126 uW to 322 uW, because xo swings from rail to rail at both ranges.
+
+Model bench stopped on the parametrised crystal
+   The model read Lm from the crystal subcircuit's lm line, which became an expression once the
+   crystal took its values from parameters, and the bench stopped on "not a SPICE number". It
+   now reads xtal_fs, xtal_cm and xtal_c0 at the run's range and works out Lm from them.
+
+A command bench's own range overrode the run's
+   ngspice takes the last .param of a name wherever it stands, and the model bench writes the
+   corner's header at the top of its decks, so a deck's own range=0 would have overridden the
+   header's range=1. The bench writes the run's range into every .param range line, and a test
+   covers it. Plain decks are safe, because signoff appends the parameters at the end.
+
+Seven amplitudes were too few for the steady point
+   The model's large-signal drive had seven amplitudes, with none between 0.15 V and 0.3 V where
+   the steady amplitude lies. At ff_cold, range 1, pulling by C2 read −0.0095 ppm per pF against
+   −3.9 on a 17-point sweep, and the steady amplitude read 4% to 9% high (signoff sim runs of the
+   model at both ranges and five corners). The drive now has twelve amplitudes, six of them
+   between 0.15 V and 0.3 V, at 100 points a period.
+
+Model's amplitude low at range 1
+   The model drives xo as a sine at the small-signal ratio to xi, which at large amplitude takes
+   xo past the rails, where the transistors' xo clips. Its steady amplitude at xi reads 247 mV at
+   tt, range 1, against 375 mV in the duty bench (229 mV against 263 mV at range 0), and its drive
+   level about half the duty bench's. The rows of the model (agreement at small signal and the
+   start-up to the squarer's threshold) do not depend on it. The datasheet gives the duty
+   bench's drive and amplitude, and the Leeson estimate, which takes the model's drive, is
+   pessimistic by up to 3 dB at range 1. Not fixed.
+
+Off plates recover slowly after a stop
+   After a stop at range 0, the off units' plates and the divider's mid node recover through
+   1 MΩ over more than 10 us, and the macro draws about 0.16 uA more than the idle bench shows:
+   1.134 uA just after the stop at ff_hot against 0.978 uA settled (stop_dead at ff_hot). The
+   power_down limit of 2 uA holds throughout.
+
+Cosimulation blamed for the grow bench's cost
+   Any XSPICE device makes ngspice lower trtol from 7 to 1 for the whole circuit. A window of the
+   grow deck took the same 41,848 accepted and 20,804 rejected steps with the counter under
+   Icarus and with the bridges alone (160 s and 164 s), so the cosimulation itself costs nothing
+   measurable. At trtol 7 the squarer fired later and on only some cycles, and the grow and run
+   benches stopped on a time step too small (scratch copies of the CI decks at tt). The benches
+   that count keep trtol 1. The wake bench, in which the squarer does not switch, runs at trtol
+   7 in half the time with the same figures. The duty bench at trtol 7 ran 8% to 31% faster but
+   moved the duty by up to 0.09 points, and keeps trtol 1.
+
+Loop refinement solved the operating point again
+   Each single-frequency ac run of the loop bench's refinement solved the operating point again
+   through gmin stepping, 22 to 82 times a deck, 56 s to 78 s a corner. The reruns now carry a
+   nodeset on every node from one operating point of the same netlist, and the loop bench takes
+   4 s to 6 s a corner with the same figures to the last digit (signoff sim loop at the five
+   corners).
+
+Decade fault stopped the model bench
+   With the reference's resistor a decade long, the model's AC deck found the core drawing
+   18.6 uA at tt with xi near vdd, where the old deck had found 88 uA, and the bench's check
+   for an unpowered deck, a core current of 0.1 mA, stopped it at every corner (clean-clone CI
+   of 2cfa3f7). A stopped bench is no catch, so the fault went uncaught. The check now holds
+   1 uA, which an unpowered deck's leakage stays far below, and the weak core is the model's to
+   judge: its Rneg lies within ±60 Ω of zero at every corner and range, under Rm, and the
+   enable-to-clock time reads infinite.

@@ -4,19 +4,20 @@ HIPXO is a 50 MHz Pierce crystal oscillator hard macro for IHP SG13G2 (sg13_lv d
 1.32 V, −40 C to 85 C). It is the reference clock of a chip that powers its clock down between
 bursts. With `en` low it draws leakage only. After `en` rises it restores its bias within 2 us and
 releases a glitch-free clock after 1024 oscillator cycles. The sustaining amplifier is a triple
-inverter with center feedback (TICF) whose stage currents follow a constant-gm reference. The
-reference manual is [doc/datasheet.rst](doc/datasheet.rst).
+inverter with center feedback (TICF) whose stage currents follow a constant-gm reference. A
+second range, selected by `range`, switches more load capacitance onto the pins for 24 MHz to
+27 MHz crystals. The reference manual is [doc/datasheet.rst](doc/datasheet.rst).
 
 ```
- en --> hipxo_ctrl --> on, onb, on3, fb, fbb, run
-        hipxo_bias --> pbias (constant gm on rppd)
+ en, release, clk_raw --> hipxo_ctrl --> on, onb, on3, fb, fbb, run
+                          hipxo_bias --> pbias (constant gm on rppd)
 
              +------------------ hipxo_core ------------------+
  xi --+------| stage 1 --> stage 2 (RF || CF) --> stage 3     |------+-- xo
       |      | RB from xo to xi, pbias filtered at the headers |      |
       |      +------------------------------------------------+      |
       +----- hipxo_fastbias (replica, pin switches, pull-downs) -----+
-      +----- hipxo_cload: C1 24 pF                  C2 12 pF --------+
+      +----- hipxo_cload: C1 24 (36) pF        C2 12 (18) pF, range -+
       |
       +--> hipxo_squarer (on, on3) --> clk_raw --+--> hipxo_qual (run, rst_n = on) --> release
                                                  +--> sg13g2_lgcp_1 --> sg13g2_buf_4 --> clk
@@ -27,6 +28,7 @@ reference manual is [doc/datasheet.rst](doc/datasheet.rst).
 |---|---|---|
 | vdd, vss | supply | 1.08 V to 1.32 V |
 | en | input | high runs the oscillator, low powers the macro down; asynchronous, and any low level is a full stop. Must be low while vdd ramps |
+| range | input | crystal range: 0 for 50 MHz (C1 24 pF, C2 12 pF), 1 for 24 MHz to 27 MHz (C1 36 pF, C2 18 pF); static, changed only while en is low |
 | xi, xo | analog | crystal; xi is the amplifier input and C1, xo the output and C2 |
 | clk | output | qualified clock, low until released |
 | ready | output | high while clk is released |
@@ -38,118 +40,168 @@ estimated wire loads.
 
 ## Crystal
 
-The benches use a 50 MHz fundamental crystal with Rm = 80 Ω, C0 = 1.5 pF and a load of 8 pF
-(C1 24 pF and C2 12 pF in series). The amplifier does not limit the amplitude, so the crystal
-sees the drive power in Rm of the table below (duty bench, settled amplitude, CI of 9e0a56f).
-The crystal must therefore be rated for a drive level of at least 360 uW, more than many small
-50 MHz crystals allow and more than the 300 uW budget of the plan.
+The benches use two crystals, each with Rm = 80 Ω and a 25 nH lead. At `range` 0 it is a 50 MHz
+fundamental crystal with C0 = 1.5 pF and a load of 8 pF (C1 24 pF and C2 12 pF in series). At
+`range` 1 it is a 25 MHz crystal with Cm = 4 fF, C0 = 2 pF and a load of 12 pF (C1 36 pF and
+C2 18 pF); crystals from 24 MHz to 27 MHz fit that range. The amplifier does not limit the
+amplitude, so the crystal sees the drive power in Rm of the table below (duty bench, settled
+amplitude, clean-clone CI of 2cfa3f7). xo swings from rail to rail at both ranges. The crystal
+must therefore be rated for a drive level of at least 360 uW at range 0 and 330 uW at range 1,
+more than many small crystals allow and more than the 300 uW budget of the plan.
 
 | Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Drive power in Rm | 202 uW | 91 uW | 174 uW | 202 uW | 354 uW |
-| Supply current in oscillation | 1.07 mA | 0.63 mA | 0.88 mA | 1.29 mA | 1.58 mA |
+| Drive power in Rm, range 0 | 202 uW | 91 uW | 174 uW | 202 uW | 354 uW |
+| Drive power in Rm, range 1 | 234 uW | 126 uW | 193 uW | 249 uW | 322 uW |
+| Supply current in oscillation, range 0 | 1.07 mA | 0.64 mA | 0.89 mA | 1.29 mA | 1.58 mA |
+| Supply current in oscillation, range 1 | 0.91 mA | 0.56 mA | 0.75 mA | 1.15 mA | 1.27 mA |
+
+Pads and ESD devices at xi and xo add to C1 and C2. The rneg_pads row holds rneg with 2 pF more
+from each pin to vss, and `make pad-sweep` (runs/pad-sweep.log, on the tree of 2cfa3f7) ran
+0 pF to 8 pF at every corner and both ranges: the worst rneg was −1024, −897, −781 and −681 Ω at
+range 0 with 2, 4, 6 and 8 pF at each pin (ss_cold), and −1185 Ω or better at range 1. The
+pins may therefore take up to 8 pF each. Each pF at xo moves the frequency by −3.4 to −4.3 ppm
+at range 0 and −2.9 to −4.0 ppm at range 1, each pF at xi by −0.9 to +0.5 ppm (the model's
+pulling in the CI of 2cfa3f7), so the crystal's load must be specified with the pads counted.
 
 ## Results
 
-The figures below come from `bash .ci/run` on a clean clone of commit 9e0a56f (2026-12-25),
+The figures below come from `bash .ci/run` on a clean clone of commit 2cfa3f7 (2026-12-25),
 unless a row names another run. It ran `signoff run signoff/hipxo.toml`, in which the core is
 simulated from its extraction with the fingers merged and the other blocks from their
 schematics with junction areas and estimated wire loads, and `signoff run
-signoff/hipxo_core.toml`, which judges the drawn core alone. Both ended in SIGNOFF PASS. The
-worst corner is the worst of tt, ss_cold, ss_hot, ff_cold and ff_hot. The datasheet's
-characteristics table (doc/characteristics.rst) is made from the same run by `make datasheet`.
+signoff/hipxo_core.toml`, which judges the drawn core alone. Every row was met, and
+signoff/hipxo_core.toml ended in SIGNOFF PASS. signoff/hipxo.toml ended in SIGNOFF FAIL on one
+fault that this run did not catch (see "Decade fault stopped the model bench" in
+doc/failures.rst), mended in the next commit. The worst corner is the worst of tt, ss_cold,
+ss_hot, ff_cold and ff_hot. The datasheet's characteristics table (doc/characteristics.rst) is
+made from a sign-off run by `make datasheet`.
 
 | Row | Limit | tt | Worst corner |
 |---|---|---|---|
-| rneg, extracted core, fingers merged | ≤ −400 Ω | −1245 Ω | −986 Ω (ff_cold) |
+| rneg, extracted core, fingers merged | ≤ −400 Ω | −1244 Ω | −992 Ω (ff_cold) |
 | rneg, extracted core, per finger (hipxo_core configuration) | ≤ −400 Ω | −1331 Ω | −1040 Ω (ff_cold) |
-| rneg, schematic (CI of 51639e0) | ≤ −400 Ω | −1315 Ω | −992 Ω (ff_cold) |
-| parasitic, extracted core | ≤ −6 dB | −16.2 dB at 225 MHz | −13.1 dB at 261 MHz (ff_cold) |
-| parasitic, schematic (CI of 51639e0) | ≤ −6 dB | −16.7 dB at 222 MHz | −13.6 dB (ff_cold) |
-| duty | 45% to 55% | 49.65% | 49.44% (ff_cold), 50.35% (ss_cold) |
-| duty_mismatch | 45% to 55%, 20 samples at tt | 49.24% to 49.92% | tt only |
-| duty under mismatch at every corner (own, runs/duty-mismatch.log from `make duty-mismatch` on the tree of a145b6c) | 45% to 55%, 20 samples a corner | 49.24% to 49.92% | 49.11% (ff_cold), 50.86% (ss_cold) |
+| rneg_pads (own), 2 pF more at each pin, range 0 | ≤ −400 Ω | −1209 Ω | −1024 Ω (ss_cold) |
+| parasitic, extracted core | ≤ −6 dB | −16.2 dB at 225 MHz | −13.2 dB at 260 MHz (ff_cold) |
+| duty | 45% to 55% | 49.69% | 49.48% (ff_cold), 50.43% (ss_cold) |
+| duty_mismatch | 45% to 55%, 20 samples at tt | 49.35% to 50.18% | tt only |
+| duty under mismatch at every corner and range (own, runs/duty-mismatch.log from `make duty-mismatch`) | 45% to 55%, 20 samples a corner | see the log | |
 | clock | 49.95 MHz to 50.05 MHz | 49.990 MHz | 49.989 MHz (ss_hot) |
 | power | ≤ 3 mW at tt | 1.29 mW | (2.09 mW at ff_hot, not a row) |
-| wake | ≤ 5% | 0.11% | 0.12% (ff_hot) |
-| bias_start | ≤ 5% | 0.09% | 3.99% (ss_cold) |
-| power_down | ≤ 2 uA | 0.012 uA | 0.63 uA (ff_hot) |
+| wake | ≤ 5% | 0.12% | 0.14% (ff_hot) |
+| bias_start | ≤ 5% | 0.08% | 3.49% (ss_cold) |
+| power_down | ≤ 2 uA | 0.20 uA | 0.98 uA (ff_hot) |
+| power_down_dead_crystal (own), stopped by the timer with the crystal cut off | ≤ 2 uA, tt and ff_hot, both ranges | 0.30 uA | 1.14 uA (ff_hot, range 0) |
 | squarer_start | ≤ 2 us | 1.017 us | 1.019 us (ss_hot) |
 | squarer_start_mismatch (own) | ≤ 2 us, 20 samples at tt | 1.0173 us to 1.0176 us | tt only |
 | qualify | 1024 to 1028 cycles, tt | 1027 | tt only |
 | glitch_free | 0 pulses, tt | 0 | tt only |
-| disable_glitches (own) | 0 pulses, tt | 0 | tt only |
+| disable_glitches (own) | 0 pulses, tt and ff_hot, both ranges | 0 | 0 at every corner and range |
 | grow_glitches (own) | 0 pulses, tt | 0 and 0 (τ = 13 us, 21 us) | tt only |
 | grow_duty_min, grow_duty_max (own) | 45% to 55%, tt | 49.68% to 50.90% | tt only |
 | grow_amplitude (own) | ≥ 25 mV, tt | 35.4 mV and 35.3 mV (τ = 13 us, 21 us) | tt only |
 | xi-to-xo capacitance of the drawn core | no limit | 0.0011 fF | |
-| model_agreement (model against transistors) | ≤ 10% | 1.1% | 2.5% (ff_cold) |
-| enable_to_clock (model) | ≤ 1000 us | 93.3 us | 121.2 us (ff_cold) |
-| leeson (model, an estimate, stretch row) | ≤ −135 dBc/Hz | −87.3 dBc/Hz | −85.2 dBc/Hz (ff_hot), not met |
+| model_agreement (model against transistors) | ≤ 10% | 1.1% | 2.4% (ff_cold) |
+| enable_to_clock (model) | ≤ 1000 us | 93.3 us | 120.5 us (ff_cold) |
+| leeson (model, an estimate, stretch row) | ≤ −135 dBc/Hz | −86.5 dBc/Hz | −84.4 dBc/Hz (ff_hot), not met |
 | counter_bench (Icarus) | 0 failures | 0 | |
 | counter_reset (Icarus, RTL and gate netlist) | 0 unknown outputs | 0 | |
 | flow_setup (OpenROAD, slow and fast, 5% derate) | ≥ 0 ns | | 8.63 ns |
 | flow_hold (OpenROAD, slow and fast, 5% derate) | ≥ 0 ns | | 0.12 ns |
 | flow_route | 0 violations | | 0 |
 
+The rows of range 1 are the project's own, with the specification's limits at 25 MHz:
+
+| Row | Limit | tt | Worst corner |
+|---|---|---|---|
+| rneg_range1, extracted core | ≤ −400 Ω | −1409 Ω | −1061 Ω (ff_cold) |
+| rneg_pads (own), 2 pF more at each pin, range 1 | ≤ −400 Ω | −1465 Ω | −1185 Ω (ff_cold) |
+| xo_bias_range1, xo's bias against range 0's | ≤ 50 mV | 0 mV | 0 mV (to 1 uV) |
+| parasitic_range1, 15 MHz to 1 GHz, extracted core | ≤ −6 dB | −21.3 dB at 268 MHz | −18.1 dB at 306 MHz (ff_cold) |
+| duty_range1 | 45% to 55% | 48.77% | 48.69% (ff_cold) |
+| clock_range1 | 24.975 MHz to 25.025 MHz | 25.001 MHz | 25.001 MHz |
+| power_range1 | ≤ 3 mW at tt | 1.09 mW | (1.68 mW at ff_hot, not a row) |
+| wake_range1 | ≤ 5% | 0.09% | 0.17% (ff_hot) |
+| power_down_range1 | ≤ 2 uA | 0.014 uA | 0.65 uA (ff_hot) |
+| model_agreement_range1 | ≤ 10% | 0.3% | 1.5% (ff_cold) |
+| enable_to_clock_range1 (model) | ≤ 1000 us | 237.6 us | 323.4 us (ff_cold) |
+| leeson at range 1 (model, an estimate, printed) | | −88.4 dBc/Hz | −86.1 dBc/Hz (ff_hot) |
+
 The drawn core passes DRC with zero errors and LVS with a match in the same run. The project's
 own measure of LU.b and the wide-metal spacing (`make rules`) found no violation.
 
-bias_start has the thinnest margin of the rows. At ss_cold the bias current is 3.99% from its
-final value 2 us after `en` rises, against the limit of 5%.
+bias_start has the thinnest margin of the rows. At ss_cold the bias current is 3.49% from its
+final value 1 us after `en` rises, against the limit of 5%.
 
 The rows of the shortest bench of each block were also run at the crossings of the supply,
-temperature and passive-corner ranges (runs/crossings.log, from `make crossings` on the tree of a34ec54). All were met there.
-The worst figures were rneg −1203 Ω, parasitic −12.5 dB, wake 0.38%, power_down 0.63 uA,
-bias_start 1.73% and squarer_start 1.019 us.
+temperature and passive-corner ranges, and those that range 1 changes at range 1
+(runs/crossings.log, from `make crossings` on the tree of 2cfa3f7). All were met there. The
+worst figures were rneg −1205 Ω (−1236 Ω at range 1), parasitic −12.5 dB (−17.5 dB), wake
+0.33% (0.55%), power_down 0.85 uA (0.65 uA), bias_start 1.77% and squarer_start 1.019 us.
 
-Beside the rows, the benches print the budgets of the plan:
+Beside the rows, the benches print the budgets of the plan, at range 0 and, where it differs,
+at range 1:
 
 | Figure | Budget | tt | Range over corners |
 |---|---|---|---|
 | Gm at 50 MHz | 35 mS to 150 mS | 71.9 mS | 59.7 mS (ss_cold) to 102 mS (ff_cold) |
-| Gm phase lag at 50 MHz | ≤ 35° | 23.6° | 19.5° (ff_cold) to 28.4° (ss_hot) |
+| Gm phase lag at 50 MHz (25 MHz) | ≤ 35° | 23.6° (11.5°) | 19.5° to 28.4° (8.7° to 15.9°) |
 | Stage-3 output resistance | ≥ 3 kΩ | 2.60 kΩ | 2.04 kΩ (ff_hot) to 3.91 kΩ (ss_cold) |
-| xi amplitude in oscillation | ≥ 100 mV peak | 264 mV | 170 mV (ss_cold) to 368 mV (ff_hot) |
-| Crystal drive level | ≤ 300 uW | 202 uW | 91 uW (ss_cold) to 354 uW (ff_hot) |
-| Macro supply current in oscillation | 1.1 mA | 1.07 mA | 0.63 mA (ss_cold) to 1.58 mA (ff_hot) |
+| xi amplitude in oscillation, range 0 | ≥ 100 mV peak | 263 mV | 170 mV (ss_cold) to 367 mV (ff_hot) |
+| xi amplitude in oscillation, range 1 | ≥ 100 mV peak | 375 mV | 258 mV (ss_cold) to 501 mV (ff_hot) |
+| Crystal drive level | ≤ 300 uW | 202 uW (234 uW) | 91 uW to 354 uW (126 uW to 322 uW) |
+| Macro supply current in oscillation | 1.1 mA | 1.07 mA (0.91 mA) | 0.64 mA to 1.58 mA (0.56 mA to 1.27 mA) |
 | Bias supply current | 0.05 mA | 0.064 mA | 0.039 mA (ss_cold) to 0.098 mA (ff_hot) |
 | Squarer supply current | 0.15 mA | 0.050 mA | 0.022 mA (ss_cold) to 0.097 mA (ff_cold) |
-| Ripple of the bias current at 50 MHz | no budget | 6.9% | 1.9% (ss_cold) to 7.7% (ff_hot) |
+| Ripple of the bias current at the crystal's frequency | no budget | 6.9% (9.0%) | 1.9% to 7.7% (3.3% to 10.4%) |
 | fb pulse | 400 ns to 1 us | 616 ns | 491 ns (ff_cold) to 765 ns (ss_cold) |
+| Switch of C1b, range 1 | ≤ 50 Ω at ss_cold | 29.8 Ω | 33.5 Ω at ss_cold, 40.8 Ω at ss_hot |
+| Switch of C2b, range 1 | ≤ 100 Ω at ss_cold | 59.6 Ω | 66.9 Ω at ss_cold, 81.6 Ω at ss_hot |
+| hipxo_cload at xi, range 0 (range 1) | 24 pF (36 pF), off units ≤ 0.5 pF | 24.18 pF (36.06 pF) | cap_cmim ±10% at the corners |
+| hipxo_cload at xo, range 0 (range 1) | 12 pF (18 pF), off units ≤ 0.3 pF | 12.10 pF (18.03 pF) | cap_cmim ±10% at the corners |
+| Off plates, range 0 (switch junctions reverse biased) | above vss | 205 mV to 946 mV | lowest 151 mV (ss_hot), highest 1090 mV (ff_hot) |
 
 Two budgets are missed, and neither is a row of the specification. The stage-3 output resistance
-is under 3 kΩ at tt, ff_cold and ff_hot, where rneg still keeps more than 580 Ω of margin. The
-drive level exceeds 300 uW at ff_hot, because nothing in the amplifier limits the amplitude
-(see the Crystal section).
+is under 3 kΩ at tt, ff_cold and ff_hot, where rneg still keeps more than 590 Ω of margin. The
+drive level exceeds 300 uW at ff_hot at both ranges, because nothing in the amplifier limits the
+amplitude (see the Crystal section).
 
-The model (hipxo/model.py, run by the model bench at every corner) reduces the drawn core to
-the TICF's equations with the admittances of its stages, of RF and CF and of its pins at 50 MHz,
-and places it in the crystal network with the other blocks' loads. Beside its rows it prints:
+The model (hipxo/model.py, run by the model bench at every corner and both ranges) reduces the
+drawn core to the TICF's equations with the admittances of its stages, of RF and CF and of its
+pins at the crystal's frequency, and places it in the crystal network with the other blocks'
+loads. Beside its rows it prints, at range 0 and range 1:
 
-| Figure | tt | Range over corners |
-|---|---|---|
-| Gm, equation 12 at low frequency, with no phase | 71.4 mS | 64.1 mS to 96.5 mS |
-| Gm with the stages' admittances at 50 MHz | 72.0 mS, lagging 23.5° | 59.9 mS to 102 mS |
-| Steady amplitude at xi (model, against the duty bench's 170 mV to 368 mV) | 247 mV | 195 mV to 258 mV |
-| Squarer threshold at xi (first full-swing edge under a growing sine) | 37.4 mV | 37.4 mV to 40.2 mV |
-| Growth from the crystal's thermal amplitude to the threshold | 70.8 us | 69.9 us to 98.7 us |
-| Oscillation frequency (model; the transistor benches read 250 ppm to 320 ppm below it) | 50.0054 MHz | 50.0048 MHz to 50.0054 MHz |
-| Pulling by C1 | −1.16 ppm/pF | −0.36 ppm/pF to −1.34 ppm/pF |
-| Pulling by C2 | −5.32 ppm/pF | −4.36 ppm/pF to −5.32 ppm/pF |
-| Leeson estimate with white noise only | −129.4 dBc/Hz | −128.1 dBc/Hz to −131.2 dBc/Hz |
+| Figure | tt, range 0 | Corners, range 0 | tt, range 1 | Corners, range 1 |
+|---|---|---|---|---|
+| Gm, equation 12 at low frequency, with no phase | 71.4 mS | 64.1 mS to 96.5 mS | the same | the same |
+| Gm with the stages' admittances at the crystal's frequency | 72.0 mS, lagging 23.5° | 59.9 mS to 102 mS | 75.1 mS, lagging 11.4° | 60.4 mS to 104 mS |
+| Steady amplitude at xi (model; the duty bench reads 170 mV to 367 mV and 258 mV to 501 mV) | 229 mV | 184 mV to 240 mV | 247 mV | 231 mV to 254 mV |
+| Squarer threshold at xi (first full-swing edge under a growing sine) | 37.4 mV | 37.4 mV to 40.2 mV | 33.0 mV | 30.4 mV to 36.5 mV |
+| Growth from the crystal's thermal amplitude to the threshold | 70.7 us | 70.3 us to 98.0 us | 194 us | 170 us to 280 us |
+| Oscillation frequency (model) | 50.0043 MHz | 50.0037 MHz to 50.0043 MHz | 25.0030 MHz | 25.0026 MHz to 25.0031 MHz |
+| Pulling by C1 | −0.30 ppm/pF | −0.66 to +0.49 ppm/pF | −0.89 ppm/pF | −0.54 to −0.89 ppm/pF |
+| Pulling by C2 | −4.16 ppm/pF | −3.37 to −4.28 ppm/pF | −3.75 ppm/pF | −2.93 to −4.04 ppm/pF |
+| Leeson estimate with white noise only | −128.7 dBc/Hz | −127.3 dBc/Hz to −130.7 dBc/Hz | −130.5 dBc/Hz | −129.0 dBc/Hz to −133.8 dBc/Hz |
 
-Four faults are planted, each a patch in tests/faults/ that signoff applies to a copy: the
+The model's steady amplitude lies below the duty bench's, by 13% at tt at range 0 and 34% at
+range 1, because it drives xo as a sine past the rails where the transistors' xo clips (see
+"Model's amplitude low at range 1" in doc/failures.rst). Its rows do not depend on it, and the
+drive levels above are the duty bench's.
+
+Five faults are planted, each a patch in tests/faults/ that signoff applies to a copy: the
 reference's wide NMOS drawn as one unit (caught by rneg), the reference's resistor drawn a
 decade long (caught by enable_to_clock, where the model reports that the clock is never
-qualified), one stage-2 header finger wired to stage 1's rail in the core's layout (caught by the core's LVS),
-and the counter releasing one edge early (caught by counter_bench). The reset test runs on the
-RTL and on the synthesised netlist with the kit's cell models, whose timing paths Icarus skips,
-so the gate-level run has no delays.
+qualified), C1b's switch drawn on xi instead of C1b's bottom plate (caught by rneg_range1, since
+range 1 then holds xi at vss), one stage-2 header finger wired to stage 1's rail in the core's
+layout (caught by the core's LVS), and the counter releasing one edge early (caught by
+counter_bench). The reset test runs on the RTL and on the synthesised netlist with the kit's
+cell models, whose timing paths Icarus skips, so the gate-level run has no delays.
 
-The pending list holds the stretch row leeson, printed and not met, and a tool row: the kit's
-KLayout deck does not flag two wide Metal2 to Metal5 lines 0.21 um to 0.24 um apart, so the
-project's rule script measures that spacing on the core.
+The pending list holds the stretch row leeson, printed and not met; the CI's CPU time, which is
+not reliably under 120 core-minutes; a tool row (the kit's KLayout deck does not flag two wide
+Metal2 to Metal5 lines 0.21 um to 0.24 um apart, so the project's rule script measures that
+spacing on the core); and the blocks still to be drawn and the macro still to be assembled,
+whose limits are locked.
 
 ## Use
 
@@ -179,14 +231,18 @@ The tests, as `.ci/run` calls them:
 | `make counter` | the counter's testbench and reset test in Icarus |
 | `make flow`, `make flow-report` | the counter through the stock OpenROAD flow in build/flow/, and its slack and violations |
 | `make datasheet DATASHEET_RUN="CI of COMMIT"` | doc/characteristics.rst and the datasheet's plots, from the last sign-off in build/signoff/ |
-| `make duty-mismatch` | the duty bench with 20 mismatch samples at each of the five corners (100 runs), log in runs/ |
-| `make crossings` | the shortest bench of each block at the crossings of the ranges, log in runs/ |
+| `make duty-mismatch` | the duty bench with 20 mismatch samples at each of the five corners and both ranges (200 runs), log in runs/ |
+| `make pad-sweep` | the rneg bench with 0 pF to 8 pF of pad capacitance at each pin, both ranges, log in runs/ |
+| `make crossings` | the shortest bench of each block at the crossings of the ranges, and those that range 1 changes at range 1, log in runs/ |
 
 `.ci/run` prints both verdicts, the pending list, its time and the ngspice CPU time of the run. The
-clean-clone CIs of 9e0a56f, 37ea76e, a6d60ad and 48723e9, with the same benches, took 25 to
-28 minutes on 8 cores and 118.7, 112.3, 117.4 and 126.2 ngspice core-minutes. The limit of 120
-core-minutes set for CI is therefore not met reliably, and the pending list says so; the duty
-bench alone took 47.5 to 55.6 core-minutes across those runs.
+clean-clone CIs of 9e0a56f, 37ea76e, a6d60ad and 48723e9, with range 0 alone, took 25 to 28
+minutes on 8 cores and 118.7, 112.3, 117.4 and 126.2 ngspice core-minutes. With range 1 added,
+the loop bench's refinement started from one operating point and the wake bench at trtol 7, the
+clean-clone CI of 2cfa3f7 took 21 minutes and 118.8 core-minutes, of which the duty bench took
+61.4 (15.8 of them at range 1), grow 20.3, run 12.2, disable 7.1, squarer 6.2 and stop_dead 3.2.
+The rows of range 1 took 24.1 core-minutes, against the 20 planned. The limit of 120
+core-minutes set for CI is therefore not met reliably, and the pending list says so.
 
 ## Layout of the repository
 
