@@ -11,10 +11,11 @@
 .include macro_bench.sp
 
 * trapezoidal integration adds no damping to the crystal, and at a 0.2 ns ceiling reads its
-* frequency about 330 ppm low. gear at 0.1 ns added 16 ohm to rm. reltol 3e-3 and a charge
-* tolerance of 0.1 pc move the duty by 0.05 points against 1e-3 and the default, and take a
-* third of the time.
-.options method=trap reltol=3e-3 chgtol=1e-13
+* frequency about 330 ppm low. gear at 0.1 ns added 16 ohm to rm. reltol 3e-3 moves the duty by
+* 0.01 points against 1e-3 and halves the time. A charge tolerance of 0.1 pc saved another
+* quarter, but left the few-ff nodes of the clock gate's latch without step control, and mismatch
+* samples stopped on a time step too small at clk_raw edges, so chgtol keeps its default.
+.options method=trap reltol=3e-3
 
 * kicks that start the crystal at its settled motional current at each corner, range 0 (tt
 * 2.26 ma, ss_cold 1.52, ss_hot 2.09, ff_cold 2.26, ff_hot 2.96 ma) and range 1 (tt 2.42 ma,

@@ -302,8 +302,9 @@ bench or row that covers it.
      - moderate
      - The loop bench's refinement starts from one operating point (twelve times faster) and
        the wake bench runs at trtol 7 (half the time). The duty bench at range 1 needs the
-       0.2 ns ceiling of range 0 rather than 0.4 ns, so its five runs take about 19
-       core-minutes, and the range-1 rows together exceed the 20 core-minutes planned.
+       0.2 ns ceiling of range 0 rather than 0.4 ns. In the clean-clone CI of 2cfa3f7 its five
+       runs took 15.8 core-minutes and the range-1 rows 24.1, against the 20 planned, and the
+       whole CI 118.8.
      - .ci/run prints the ngspice CPU sum; ci_cpu_time in the pending list
 
 The crossings of the specification's ranges (slow transistors at 1.08 V with bcs passives at

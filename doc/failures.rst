@@ -420,3 +420,22 @@ Decade fault stopped the model bench
    1 uA, which an unpowered deck's leakage stays far below, and the weak core is the model's to
    judge: its Rneg lies within ±60 Ω of zero at every corner and range, under Rm, and the
    enable-to-clock time reads infinite.
+
+Stop latch undecided at the operating point
+   The first make duty-mismatch at both ranges (on the tree of c201203) lost 8 of 200 runs: the
+   operating point failed for two samples at ss_cold at both ranges, and four more stopped on a
+   time step too small, two of them naming the stop latch's node or the clock gate. With en high
+   at the operating point the stop latch of hipxo_ctrl can hold either state, and the new clock
+   quiet gate and the switched load made that point harder to find; either block alone with the
+   old other converged. The decks that start with en high (duty, disable, stop_dead) now set a
+   nodeset on the latch in its running state, and the eight runs then passed (their decks rerun
+   by hand with the nodeset).
+
+Charge tolerance left the clock gate without step control
+   With the nodeset in place, the second make duty-mismatch (on the tree of 8b0717a) still lost
+   4 of 200 runs, one of them a sample at tt that CI runs, each stopped on a time step too small
+   at a rising clk_raw edge. The duty deck's charge tolerance of 0.1 pC, chosen to save time,
+   exceeds the charge of the few-fF latch nodes in the clock gate, so nothing held the step at
+   their edges. The four decks passed with the default tolerance, which costs 38% more at tt,
+   range 0 (157 s against 114 s) and 17% at range 1. A 0.4 ns ceiling at range 1 without the
+   loose tolerance still stopped at ff_hot and ff_cold, so range 1 keeps 0.2 ns.
