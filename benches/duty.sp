@@ -17,6 +17,11 @@
 * samples stopped on a time step too small at clk_raw edges, so chgtol keeps its default.
 .options method=trap reltol=3e-3
 
+* the counter's bridges lower trtol to 1 for the whole circuit. trtol 3 takes 17% to 28% less
+* time and moves the duty by 0.12 points at most. trtol 7 stopped on a time step too small at
+* ss_cold, range 1, and trtol 5 moved the duty by 0.38 points at ff_hot.
+.options xtrtol=3
+
 * kicks that start the crystal at its settled motional current at each corner, range 0 (tt
 * 2.26 ma, ss_cold 1.52, ss_hot 2.09, ff_cold 2.26, ff_hot 2.96 ma) and range 1 (tt 2.42 ma,
 * ss_cold 1.78, ss_hot 2.20, ff_cold 2.59, ff_hot 2.84 ma); rneg_large_ohm reads -80 ohm when settled
