@@ -17,10 +17,11 @@
 * samples stopped on a time step too small at clk_raw edges, so chgtol keeps its default.
 .options method=trap reltol=3e-3
 
-* the counter's bridges lower trtol to 1 for the whole circuit. trtol 3 takes 17% to 28% less
-* time and moves the duty by 0.12 points at most. trtol 7 stopped on a time step too small at
-* ss_cold, range 1, and trtol 5 moved the duty by 0.38 points at ff_hot.
-.options xtrtol=3
+* the counter's bridges lower trtol to 1 for the whole circuit. At range 0, trtol 3 takes about
+* 27% less time and moves the duty by 0.12 points at most. At range 1 it stopped two mismatch
+* samples on a time step too small at the clock gate's latch, so range 1 keeps trtol 1 (set in
+* the control section, since .options takes no expression).
+.csparam range_duty = {range}
 
 * kicks that start the crystal at its settled motional current at each corner, range 0 (tt
 * 2.26 ma, ss_cold 1.52, ss_hot 2.09, ff_cold 2.26, ff_hot 2.96 ma) and range 1 (tt 2.42 ma,
@@ -46,6 +47,11 @@ venin enin 0 {vdd}
 .tran 200p {t_stop} 0 0.2n
 
 .control
+if range_duty > 0.5
+  option xtrtol=1
+else
+  option xtrtol=3
+end
 save v(clk) v(xi) v(xxtal.e) i(l.xxtal.lm) i(vdd)
 save @n.xdut.xbias.xmp1.nsg13_lv_pmos[ids] @n.xdut.xbias.xmp2.nsg13_lv_pmos[ids]
 save v(xdut.xcload.p1) v(xdut.xcload.p2)
