@@ -33,7 +33,9 @@ bench: build
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
 # fixed-seed mismatch samples of the duty deck at all five corners and both ranges, every
-# sample held to the duty row; about 200 runs, so it is run by hand and its log kept in runs/
+# sample held to the duty row; about 200 runs, so it is run by hand and its log kept in runs/.
+# signoff sim holds every run to both ranges' clock rows, so those two read missed in the log
+# for the runs of the other range.
 duty-mismatch: build
 	@mkdir -p runs
 	signoff sim $(CONFIG) duty --corner $(CORNERS) --at range=0,1 --samples 20 -j $(JOBS) \

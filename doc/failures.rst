@@ -439,3 +439,32 @@ Charge tolerance left the clock gate without step control
    their edges. The four decks passed with the default tolerance, which costs 38% more at tt,
    range 0 (157 s against 114 s) and 17% at range 1. A 0.4 ns ceiling at range 1 without the
    loose tolerance still stopped at ff_hot and ff_cold, so range 1 keeps 0.2 ns.
+
+Duty bench at a looser truncation tolerance
+   With the default charge tolerance the duty bench took 95.0 of the 160.7 ngspice core-minutes
+   of the clean-clone CI of 8025ca5, about 3 core-minutes a run. The counter's bridges lower
+   trtol to 1 for the whole circuit, so the deck was rerun at trtol 3, 5 and 7 at tt, ss_cold and
+   ff_hot at both ranges, and against a reference at reltol 1e-3 and a 0.1 ns ceiling (run decks
+   of signoff sim duty, copied and rerun by hand). Duty in %, and analysis time of six runs
+   sharing eight cores:
+
+   ===================  ============  ============  ============  ============  ==========
+   Corner and range     trtol 1       trtol 3       trtol 5       trtol 7       reference
+   ===================  ============  ============  ============  ============  ==========
+   tt, range 0          49.697 152 s  49.577 110 s  49.681 97 s   49.701 97 s   49.658
+   ss_cold, range 0     50.571 161 s  50.458 125 s  50.456 117 s  50.444 113 s  50.517
+   ff_hot, range 0      49.881 161 s  49.793 120 s  49.501 101 s  49.675 103 s  49.833
+   tt, range 1          48.796 223 s  48.728 183 s  48.709 174 s  48.763 169 s  48.778
+   ss_cold, range 1     48.882 261 s  48.804 215 s  48.831 214 s  stopped       48.854
+   ff_hot, range 1      49.230 225 s  49.142 187 s  49.182 169 s  49.124 168 s  49.199
+   ===================  ============  ============  ============  ============  ==========
+
+   trtol 7 stopped on a time step too small at ss_cold, range 1, and trtol 5 moved the duty at
+   ff_hot, range 0, by 0.38 points. trtol 3 stayed within 0.12 points of trtol 1 and 0.09 points
+   of the reference, and moved the clock by 36 ppm at most (the reference reads the frequency
+   higher, since its ceiling is half as long). The first make duty-mismatch at trtol 3 (on the
+   tree of c8f06e1, stopped part way) then lost two samples at range 1 on a time step too small,
+   tt sample 1 at the clock gate's latch node and ss_hot sample 16 with no node named. tt sample
+   1 passed at trtol 1. The deck now sets trtol 3 at range 0 and keeps 1 at range 1, which saves
+   about 27% of each of the 25 runs at range 0 in CI, and make duty-mismatch on the tree of
+   a74f007 ran all 200 samples to the end, with duty from 48.55% to 51.24%.
