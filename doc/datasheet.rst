@@ -153,7 +153,7 @@ from:
 Notes on the figures
 --------------------
 
-The figures in these notes come from the clean-clone CI of 2cfa3f7. The tables above name the
+The figures in these notes come from the clean-clone CI of 8568533. The tables above name the
 run that they come from.
 
 The model's negative resistance at the crystal's frequency is that of the TICF's equations with
@@ -171,8 +171,8 @@ and the envelope's time constant 2·Lm/(\|Rneg\| − Rm) grows with it. The bias
 come before it, and the 1024 counted cycles with four more for the synchroniser and the clock
 gate add 20.6 us at 50 MHz and 41.1 us at 25 MHz.
 
-The transistor benches read the oscillation frequency 230 ppm to 310 ppm below the model's at
-range 0 and 75 ppm to 90 ppm below it at range 1. Trapezoidal integration at the 0.2 ns step ceiling that the crystal's damping
+The transistor benches read the oscillation frequency 236 ppm to 322 ppm below the model's at
+range 0 and 76 ppm to 84 ppm below it at range 1. Trapezoidal integration at the 0.2 ns step ceiling that the crystal's damping
 requires lengthens the period by about (ωh)²/12, 330 ppm at 50 MHz and 82 ppm at 25 MHz. The
 model gives the frequency of the network itself, 74 ppm to 86 ppm above series resonance at
 range 0 and 104 ppm to 124 ppm at range 1, and its pulling figures. The amplifier's phase lag

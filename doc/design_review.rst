@@ -304,8 +304,11 @@ bench or row that covers it.
        the wake bench runs at trtol 7 (half the time). The duty bench at range 1 needs the
        0.2 ns ceiling of range 0 rather than 0.4 ns. In the clean-clone CI of 2cfa3f7 its five
        runs took 15.8 core-minutes and the range-1 rows 24.1, against the 20 planned, and the
-       whole CI 118.8.
-     - .ci/run prints the ngspice CPU sum; ci_cpu_time in the pending list
+       whole CI 118.8. With the duty bench's charge tolerance back at its default, and its
+       trtol raised to 3 at range 0 alone, the clean-clone CI of 8568533 took 126.7, of which
+       the runs at range 1 took 29.0 (duty 19.5). Not met.
+     - .ci/run prints the ngspice CPU sum and each bench's share; ci_cpu_time in the pending
+       list
 
 The crossings of the specification's ranges (slow transistors at 1.08 V with bcs passives at
 −40 C and 85 C, fast transistors at 1.08 V and 85 C with bcs passives, fast transistors at

@@ -368,10 +368,17 @@ def nominal_duty(text, place):
 
 
 def sample_duty(text, place):
-    ranges = [re.fullmatch(r"(\w+)=(\S+?)\.\.(\S+)\(sigma (\S+)\)", item) for item in text.split(", ")]
-    if not all(ranges):
-        raise DatasheetError(f"{place}: unreadable ranges")
-    items = {found.group(1): tuple(number(value, place) for value in found.groups()[1:]) for found in ranges}
+    """(least, greatest, sigma) of duty_pct over the samples. signoff prints a figure that every
+    sample gives to the shown digits as one number, with no sigma."""
+    items = {}
+    for item in text.split(", "):
+        if found := re.fullmatch(r"(\w+)=(\S+?)\.\.(\S+)\(sigma (\S+)\)", item):
+            items[found.group(1)] = tuple(number(value, place) for value in found.groups()[1:])
+        elif found := re.fullmatch(r"(\w+)=([^\s.]\S*)", item):
+            value = number(found.group(2), place)
+            items[found.group(1)] = (value, value, 0.0)
+        else:
+            raise DatasheetError(f"{place}: unreadable ranges")
     return need(items, ["duty_pct"], place)["duty_pct"]
 
 

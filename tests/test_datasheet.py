@@ -230,6 +230,16 @@ def test_mismatch_log_at_both_ranges(tmp_path):
     assert spread["tt", 0] == (49.239, 49.922, 0.2)
 
 
+def test_mismatch_log_with_a_figure_that_every_sample_shares(tmp_path):
+    label = "duty tt range=1.0 mismatch: "
+    lines = [text for text in (CASE / "duty-mismatch.log").read_text().splitlines() if not text.startswith(label)]
+    path = tmp_path / "duty-mismatch.log"
+    path.write_text("\n".join(lines + [label + "duty_pct=48.552..48.962(sigma 0.127), freq_mhz=25.001"]) + "\n")
+    assert datasheet.read_mismatch_log(path)[1]["tt", 1] == (48.552, 48.962, 0.127)
+    path.write_text("\n".join(lines + [label + "duty_pct=48.7, freq_mhz=25.001"]) + "\n")
+    assert datasheet.read_mismatch_log(path)[1]["tt", 1] == (48.7, 48.7, 0.0)
+
+
 @pytest.mark.parametrize("line, message", [
     ("duty tt: duty_pct=49.654", "duty at tt, range 0 is given twice"),
     ("duty tt range=2.0: duty_pct=49.654", "range 2.0 is not one of 0, 1"),

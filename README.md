@@ -45,7 +45,7 @@ fundamental crystal with C0 = 1.5 pF and a load of 8 pF (C1 24 pF and C2 12 pF i
 `range` 1 it is a 25 MHz crystal with Cm = 4 fF, C0 = 2 pF and a load of 12 pF (C1 36 pF and
 C2 18 pF); crystals from 24 MHz to 27 MHz fit that range. The amplifier does not limit the
 amplitude, so the crystal sees the drive power in Rm of the table below (duty bench, settled
-amplitude, clean-clone CI of 2cfa3f7). xo swings from rail to rail at both ranges. The crystal
+amplitude, clean-clone CI of 8568533). xo swings from rail to rail at both ranges. The crystal
 must therefore be rated for a drive level of at least 360 uW at range 0 and 330 uW at range 1,
 more than many small crystals allow and more than the 300 uW budget of the plan.
 
@@ -53,7 +53,7 @@ more than many small crystals allow and more than the 300 uW budget of the plan.
 |---|---|---|---|---|---|
 | Drive power in Rm, range 0 | 202 uW | 91 uW | 174 uW | 202 uW | 354 uW |
 | Drive power in Rm, range 1 | 234 uW | 126 uW | 193 uW | 249 uW | 322 uW |
-| Supply current in oscillation, range 0 | 1.07 mA | 0.64 mA | 0.89 mA | 1.29 mA | 1.58 mA |
+| Supply current in oscillation, range 0 | 1.07 mA | 0.63 mA | 0.89 mA | 1.29 mA | 1.58 mA |
 | Supply current in oscillation, range 1 | 0.91 mA | 0.56 mA | 0.75 mA | 1.15 mA | 1.27 mA |
 
 Pads and ESD devices at xi and xo add to C1 and C2. The rneg_pads row holds rneg with 2 pF more
@@ -66,27 +66,25 @@ pulling in the CI of 2cfa3f7), so the crystal's load must be specified with the 
 
 ## Results
 
-The figures below come from `bash .ci/run` on a clean clone of commit 2cfa3f7 (2026-12-25),
+The figures below come from `bash .ci/run` on a clean clone of commit 8568533 (2026-12-26),
 unless a row names another run. It ran `signoff run signoff/hipxo.toml`, in which the core is
 simulated from its extraction with the fingers merged and the other blocks from their
 schematics with junction areas and estimated wire loads, and `signoff run
-signoff/hipxo_core.toml`, which judges the drawn core alone. Every row was met, and
-signoff/hipxo_core.toml ended in SIGNOFF PASS. signoff/hipxo.toml ended in SIGNOFF FAIL on one
-fault that this run did not catch (see "Decade fault stopped the model bench" in
-doc/failures.rst), mended in the next commit. The worst corner is the worst of tt, ss_cold,
+signoff/hipxo_core.toml`, which judges the drawn core alone. Every row was met, every planted
+fault was caught, and both configurations ended in SIGNOFF PASS. The worst corner is the worst of tt, ss_cold,
 ss_hot, ff_cold and ff_hot. The datasheet's characteristics table (doc/characteristics.rst) is
 made from a sign-off run by `make datasheet`.
 
 | Row | Limit | tt | Worst corner |
 |---|---|---|---|
 | rneg, extracted core, fingers merged | ≤ −400 Ω | −1244 Ω | −992 Ω (ff_cold) |
-| rneg, extracted core, per finger (hipxo_core configuration) | ≤ −400 Ω | −1331 Ω | −1040 Ω (ff_cold) |
+| rneg, extracted core, per finger (hipxo_core configuration) | ≤ −400 Ω | −1330 Ω | −1046 Ω (ff_cold) |
 | rneg_pads (own), 2 pF more at each pin, range 0 | ≤ −400 Ω | −1209 Ω | −1024 Ω (ss_cold) |
 | parasitic, extracted core | ≤ −6 dB | −16.2 dB at 225 MHz | −13.2 dB at 260 MHz (ff_cold) |
-| duty | 45% to 55% | 49.69% | 49.48% (ff_cold), 50.43% (ss_cold) |
-| duty_mismatch | 45% to 55%, 20 samples at tt | 49.35% to 50.18% | tt only |
-| duty under mismatch at every corner and range (own, runs/duty-mismatch.log from `make duty-mismatch`) | 45% to 55%, 20 samples a corner | see the log | |
-| clock | 49.95 MHz to 50.05 MHz | 49.990 MHz | 49.989 MHz (ss_hot) |
+| duty | 45% to 55% | 49.58% | 49.28% (ff_cold), 50.46% (ss_cold) |
+| duty_mismatch | 45% to 55%, 20 samples at tt | 49.33% to 50.05% | tt only |
+| duty under mismatch at every corner and range (own, runs/duty-mismatch.log from `make duty-mismatch` on the tree of a74f007) | 45% to 55%, 20 samples a corner and range | 49.33% to 50.05% (range 0), 48.63% to 49.12% (range 1) | 48.55% (ff_cold, range 1) to 51.24% (ss_cold, range 0) |
+| clock | 49.95 MHz to 50.05 MHz | 49.990 MHz | 49.988 MHz (ss_cold) |
 | power | ≤ 3 mW at tt | 1.29 mW | (2.09 mW at ff_hot, not a row) |
 | wake | ≤ 5% | 0.12% | 0.14% (ff_hot) |
 | bias_start | ≤ 5% | 0.08% | 3.49% (ss_cold) |
@@ -118,7 +116,7 @@ The rows of range 1 are the project's own, with the specification's limits at 25
 | rneg_pads (own), 2 pF more at each pin, range 1 | ≤ −400 Ω | −1465 Ω | −1185 Ω (ff_cold) |
 | xo_bias_range1, xo's bias against range 0's | ≤ 50 mV | 0 mV | 0 mV (to 1 uV) |
 | parasitic_range1, 15 MHz to 1 GHz, extracted core | ≤ −6 dB | −21.3 dB at 268 MHz | −18.1 dB at 306 MHz (ff_cold) |
-| duty_range1 | 45% to 55% | 48.77% | 48.69% (ff_cold) |
+| duty_range1 | 45% to 55% | 48.80% | 48.68% (ff_cold) |
 | clock_range1 | 24.975 MHz to 25.025 MHz | 25.001 MHz | 25.001 MHz |
 | power_range1 | ≤ 3 mW at tt | 1.09 mW | (1.68 mW at ff_hot, not a row) |
 | wake_range1 | ≤ 5% | 0.09% | 0.17% (ff_hot) |
@@ -198,7 +196,7 @@ counter_bench). The reset test runs on the RTL and on the synthesised netlist wi
 cell models, whose timing paths Icarus skips, so the gate-level run has no delays.
 
 The pending list holds the stretch row leeson, printed and not met; the CI's CPU time, which is
-not reliably under 120 core-minutes; a tool row (the kit's KLayout deck does not flag two wide
+over 120 core-minutes; a tool row (the kit's KLayout deck does not flag two wide
 Metal2 to Metal5 lines 0.21 um to 0.24 um apart, so the project's rule script measures that
 spacing on the core); and the blocks still to be drawn and the macro still to be assembled,
 whose limits are locked.
@@ -235,14 +233,17 @@ The tests, as `.ci/run` calls them:
 | `make pad-sweep` | the rneg bench with 0 pF to 8 pF of pad capacitance at each pin, both ranges, log in runs/ |
 | `make crossings` | the shortest bench of each block at the crossings of the ranges, and those that range 1 changes at range 1, log in runs/ |
 
-`.ci/run` prints both verdicts, the pending list, its time and the ngspice CPU time of the run. The
-clean-clone CIs of 9e0a56f, 37ea76e, a6d60ad and 48723e9, with range 0 alone, took 25 to 28
-minutes on 8 cores and 118.7, 112.3, 117.4 and 126.2 ngspice core-minutes. With range 1 added,
-the loop bench's refinement started from one operating point and the wake bench at trtol 7, the
-clean-clone CI of 2cfa3f7 took 21 minutes and 118.8 core-minutes, of which the duty bench took
-61.4 (15.8 of them at range 1), grow 20.3, run 12.2, disable 7.1, squarer 6.2 and stop_dead 3.2.
-The rows of range 1 took 24.1 core-minutes, against the 20 planned. The limit of 120
-core-minutes set for CI is therefore not met reliably, and the pending list says so.
+`.ci/run` prints both verdicts, the pending list, its time, and the ngspice CPU time of the run
+in all and of each bench. The clean-clone CIs of 9e0a56f, 37ea76e, a6d60ad and 48723e9, with
+range 0 alone, took 25 to 28 minutes on 8 cores and 118.7, 112.3, 117.4 and 126.2 ngspice
+core-minutes. With range 1 added, the clean-clone CI of 2cfa3f7 took 21 minutes and 118.8
+core-minutes, and that of 8025ca5, once the duty bench's charge tolerance went back to its
+default, 29 minutes and 160.7 core-minutes, 95.0 of them in the duty bench. With the duty bench at
+trtol 3 at range 0 (see "Duty bench at a looser truncation tolerance" in doc/failures.rst), the
+clean-clone CI of 8568533 took 24 minutes and 126.7 core-minutes: duty 64.3, grow 22.0, run 13.0,
+disable 8.3, squarer 6.5, stop_dead 3.3, wake 3.1, model 2.9, and 3.4 for loop, rneg, idle, the
+core's configuration and the faults. The limit of 120 core-minutes set for CI is not met, and the
+pending list says so.
 
 ## Layout of the repository
 
