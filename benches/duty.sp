@@ -19,8 +19,8 @@
 
 * the counter's bridges lower trtol to 1 for the whole circuit. At range 0, trtol 3 takes about
 * 27% less time and moves the duty by 0.12 points at most. At range 1 it stopped two mismatch
-* samples on a time step too small at the clock gate's latch, so range 1 keeps trtol 1 (set in
-* the control section, since .options takes no expression).
+* samples on a time step too small, one at the clock gate's latch, so range 1 keeps trtol 1 (set
+* in the control section, since .options takes no expression).
 .csparam range_duty = {range}
 
 * kicks that start the crystal at its settled motional current at each corner, range 0 (tt

@@ -468,3 +468,9 @@ Duty bench at a looser truncation tolerance
    1 passed at trtol 1. The deck now sets trtol 3 at range 0 and keeps 1 at range 1, which saves
    about 27% of each of the 25 runs at range 0 in CI, and make duty-mismatch on the tree of
    a74f007 ran all 200 samples to the end, with duty from 48.55% to 51.24%.
+
+Datasheet stopped on a figure that every mismatch sample shared
+   make datasheet on the CI of 8568533 stopped on runs/duty-mismatch.log, whose line for
+   ff_cold, range 1, gave freq_mhz as one number: signoff prints a figure that every sample
+   gives to the shown digits without a range or sigma. The generator now reads such a figure
+   as its own least and greatest value, and a test covers both forms.
