@@ -242,8 +242,10 @@ default, 29 minutes and 160.7 core-minutes, 95.0 of them in the duty bench. With
 trtol 3 at range 0 (see "Duty bench at a looser truncation tolerance" in doc/failures.rst), the
 clean-clone CI of 8568533 took 24 minutes and 126.7 core-minutes: duty 64.3, grow 22.0, run 13.0,
 disable 8.3, squarer 6.5, stop_dead 3.3, wake 3.1, model 2.9, and 3.4 for loop, rneg, idle, the
-core's configuration and the faults. The limit of 120 core-minutes set for CI is not met, and the
-pending list says so.
+core's configuration and the faults. A second clean-clone CI with the same benches, of 1c1269c,
+took 26 minutes and 140.3 core-minutes (duty 73.5), so the same runs vary by about 10% from one
+CI to the next. The limit of 120 core-minutes set for CI is not met, and the pending list says
+so.
 
 ## Layout of the repository
 
