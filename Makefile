@@ -7,7 +7,7 @@ BENCH ?= rneg
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup build signoff test bench duty-mismatch pad-sweep crossings clean
+.PHONY: all setup build signoff test bench duty-mismatch pad-sweep c0-sweep restart-long crossings clean
 
 # the main job: logic views and the core's layout, then the whole sign-off of both configurations
 all: build signoff
@@ -47,6 +47,21 @@ pad-sweep: build
 	@mkdir -p runs
 	signoff sim $(CONFIG) rneg --corner $(CORNERS) --at range=0,1 --at cpad=0,2e-12,4e-12,6e-12,8e-12 \
 	  --samples 0 -j $(JOBS) --out build/signoff/pad-sweep | tee runs/pad-sweep.log
+
+# rneg against the crystal's shunt capacitance c0 at ff_cold, the corner with the smallest
+# rneg at either range, for the datasheet; log kept in runs/
+c0-sweep: build
+	@mkdir -p runs
+	signoff sim $(CONFIG) rneg --corner ff_cold --at range=0,1 \
+	  --at crystal_c0=1e-12,1.5e-12,2e-12,2.5e-12,3e-12,3.5e-12,4e-12,5e-12,6e-12 \
+	  --samples 0 -j $(JOBS) --out build/signoff/c0-sweep | tee runs/c0-sweep.log
+
+# restarts after stops of 20 us and of about the crystal's ring-down (200 us at range 0, 600 us
+# at range 1) at tt and both ranges, outside CI; about an hour for the longest runs. Log kept in runs/
+restart-long: build
+	@mkdir -p runs
+	signoff sim $(CONFIG) restart --corner tt --at range=0,1 --at t_low=2e-5,2e-4,6e-4 \
+	  --samples 0 -j $(JOBS) --out build/signoff/restart-long | tee runs/restart-long.log
 
 # the shortest bench of each block once at the corner crossings, the fast-bias one-shot at its
 # shortest, and the benches that range 1 changes at range 1; outside CI, with its log kept in runs/

@@ -18,7 +18,7 @@ vrange range 0 {range*vdd}
 xbias vdd 0 on onb pbias hipxo_bias
 xcore vdd 0 xicore xo pbias on on hipxo_core
 xfast vdd 0 xi xo pbias fb fbb onb hipxo_fastbias
-xcload vdd 0 xi xo range hipxo_cload
+xcload vdd 0 xi xo range on hipxo_cload
 xsquarer vdd 0 xi on onb on clk_raw hipxo_squarer
 xflop q qn clk_raw 0 on vdd 0 sg13g2_dfrbp_1
 xwxi xi 0 cparasitic c=60f

@@ -30,7 +30,7 @@ vxo pxo 0 dc 0 ac 0
 * the other blocks on xi and xo, as in the macro; 1 gohm holds their pins at the core's bias
 xbiasl vdd 0 on onb pbiasl hipxo_bias
 xfastl vdd 0 xil xol pbiasl fb fbb onb hipxo_fastbias
-xcloadl vdd 0 xil xol range hipxo_cload
+xcloadl vdd 0 xil xol range on hipxo_cload
 xsquarerl vdd 0 xil on onb on clk_raw hipxo_squarer
 xflopl q qn clk_raw 0 on vdd 0 sg13g2_dfrbp_1
 xwxi xil 0 cparasitic c=60f

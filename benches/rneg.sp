@@ -24,10 +24,10 @@ cground xir 0 1
 iout 0 xor dc 0 ac 1
 
 * hipxo_cload alone at the run's range, one instance driven at each pin at the amplifier's bias
-xcloadi vdd 0 xic xicg range hipxo_cload
+xcloadi vdd 0 xic xicg range on hipxo_cload
 vxic xic 0 dc 0.4 ac 1
 vxicg xicg 0 dc 0.4
-xcloado vdd 0 xocg xoc range hipxo_cload
+xcloado vdd 0 xocg xoc range on hipxo_cload
 vxoc xoc 0 dc 0.4 ac 1
 vxocg xocg 0 dc 0.4
 

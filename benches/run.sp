@@ -20,8 +20,8 @@
 venin enin 0 pwl(0 0 100n 0 100.1n {vdd})
 
 .control
-save v(clk) v(xi) v(xdut.clk_raw) v(en)
-tran 100p 23u 0 0.5n
+save v(clk) v(xi) v(xdut.clk_raw) v(en) v(xdut.xcload.p1) v(xdut.xcload.p2) v(xdut.xcload.mid)
+tran 100p 24u 0 0.5n
 write run.raw
 rusage time
 .endc

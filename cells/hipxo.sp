@@ -2,9 +2,10 @@
 
 xctrl vdd vss en release clk_raw run on onb on3 fb fbb hipxo_ctrl
 xbias vdd vss on onb pbias hipxo_bias
-xcore vdd vss xi xo pbias on on3 hipxo_core
+* stage 3 runs with on, so that the amplifier drives the crystal while fb sets xi
+xcore vdd vss xi xo pbias on on hipxo_core
 xfast vdd vss xi xo pbias fb fbb onb hipxo_fastbias
-xcload vdd vss xi xo range hipxo_cload
+xcload vdd vss xi xo range on hipxo_cload
 xsquarer vdd vss xi on onb on3 clk_raw hipxo_squarer
 
 * logic, reset by on

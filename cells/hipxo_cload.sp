@@ -1,4 +1,4 @@
-.subckt hipxo_cload vdd vss xi xo range
+.subckt hipxo_cload vdd vss xi xo range on
 
 * c1, 24 pf
 xc1a xi vss cap_cmim w=40u l=40u $ 2.4 pf unit
@@ -43,10 +43,16 @@ xni rangeb range vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1
 xpd sw rangeb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ drives 30 um of switch gates
 xnd sw rangeb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives 30 um of switch gates
 
+* cut = not (on and not range), a nand, so that no node floats between two off switches
+xpc1 cut rangeb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum logic device
+xpc2 cut on vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum logic device
+xnc1 cut rangeb nc vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum logic device, short channel for low leakage
+xnc2 nc on vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum logic device, short channel for low leakage
 * off plates held at mid-supply from their own divider, never from a pin, so that an off
 * plate swinging with xo stays clear of the switch junction and of vdd. The divider is cut
-* in range 1, where the switches hold the plates.
-xpm top sw vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ cuts the divider in range 1
+* in range 1, where the switches hold the plates, and in power-down.
+xpm top cut vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ divider's switch
+
 xrt top mid vss rhigh w=0.5u l=1000u b=0 $ 2.7 m, 0.37 ua at ff_hot
 xrm mid vss vss rhigh w=0.5u l=1000u b=0 $ as xrt; 0.9 m source, which the switches' 65 na off-current at ff_hot pulls down by 60 mv
 xcm mid vss cap_cmim w=10u l=10u $ 150 ff, holds mid against the plates' swing through xrp1 and xrp2

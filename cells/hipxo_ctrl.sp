@@ -1,6 +1,7 @@
 .subckt hipxo_ctrl vdd vss en release clk_raw run on onb on3 fb fbb
 
-* stop latch, set while en is low and cleared by en high once the stop timer has run out
+* stop latch, set while en is low and cleared by en high once on has fallen and the fb timer is
+* precharged, which is also long enough to reset the counter
 xpa stop en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum logic device
 xpb stop hold vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum logic device
 xna stop en sa vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum logic device, short channel for low leakage
@@ -10,9 +11,11 @@ xpd hold stop vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68
 xnc hold rb sb vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum logic device, short channel for low leakage
 xnd sb stop vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum logic device, short channel for low leakage
 xpe rb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum logic device
-xpf rb done vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum logic device
+xpf rb dead vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum logic device
+xpf2 rb primed vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum logic device
 xne rb en sc vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum logic device, short channel for low leakage
-xnf sc done vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum logic device, short channel for low leakage
+xnf sc dead sc2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum logic device, short channel for low leakage
+xnf2 sc2 primed vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum logic device, short channel for low leakage
 
 * run = en and not stop
 xpg stopb stop vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum logic device
@@ -36,7 +39,7 @@ xcs ts vss cap_cmim w=25.8u l=25.8u $ stop timer capacitor, 1 pf
 xpm late ts vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 6.7 times its nmos, puts the first threshold high
 xnm late ts vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ narrow, puts the first threshold high
 
-* second threshold, low, lets en clear the latch
+* second threshold, low, empties the stop timer
 xpn done ts vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ narrow, puts the second threshold low
 xnn done ts vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 3.3 times its pmos, puts the second threshold low
 
@@ -66,15 +69,23 @@ xpr onb live vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u p
 xnr onb live vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ half its pmos for equal edges
 
 * fast-bias timer, precharged while on is low and run down through rppd from the rising edge of on
-xps tf on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ precharges the fb timer while on is low
+xps tf on vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ precharges the fb timer while on is low, within a few ns
 xrf tf fm vss rppd w=0.5u l=600u b=0 $ fb timer, rppd for its narrow spread, 305 k
 xns fm on fn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ discharges the fb timer, two in series so it leaks less in power-down
 xnt fn on vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ discharges the fb timer, two in series so it leaks less in power-down
-xcf tf vss cap_cmim w=44.7u l=44.7u $ fb timer capacitor, 3 pf
+xcf tf vss cap_cmim w=58.3u l=58.3u $ fb timer capacitor, 5.1 pf: fb ends 1.3 us to 1.8 us after on rises, once xi has settled on vm
+
+* fb timer precharged, with a high threshold and a delay so that a restart finds tf at vdd and fb runs
+* its full length
+xpw1 primedb tf vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 6.7 times its nmos, puts the threshold high
+xnw1 primedb tf vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ narrow, puts the threshold high
+xpw2 primed primedb vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weak, with xcp delays the restart by 10 ns to 30 ns
+xcp primed vss cap_cmim w=8u l=8u $ 96 ff
+xnw2 primed primedb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum logic device, short channel for low leakage
 
 * fast-bias threshold
-xpu over tf vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twice the nmos, threshold near vdd/2
-xnu over tf vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum logic device, short channel for low leakage
+xpu over tf vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ narrow, puts the threshold low
+xnu over tf vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 6.7 times its pmos. The threshold then follows the nmos threshold, highest at ss_cold where the rc is longest, which halves fb's spread
 xpv fresh over vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twice the nmos for equal edges
 xnv fresh over vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum logic device, short channel for low leakage
 

@@ -10,13 +10,18 @@ xmf f fb vss vss sg13_lv_nmos w=40u l=0.13u ng=4 as=10.2p ad=10.2p ps=62u pd=62u
 xmtp pbiasf fbb pbias vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ transmission gate
 xmtn pbiasf fb pbias vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ transmission gate
 xmpu pbiasf fb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ replica off outside fb
+xmvd vm fbb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ holds vm at vss outside fb, where it would float and stop transients on a time step too small
 
-* pin switches, nmos alone since a pmos is nearly off at vm
-xmsin xi fb vm vss sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u $ 164 ohm at tt, 523 ohm at ss_cold, against 24 pf
-xmson xo fb vm vss sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u $ as xi, against 12 pf
+* xi to vm through rppd, so that the crystal's current at the pin stays in c1 and the replica sets
+* only the pin's mean. The switch sits on the replica's side, where it sees no swing. xo needs no
+* path, since stage 3 drives it during fb.
+xrsi xi si vss rppd w=1u l=30u b=0 $ 7.8 k against 24 pf, 190 ns; the part of the crystal's current that it takes, and so the step in xi's mean when fb ends, is at most 2.3% of xi's swing
+xmsin si fb vm vss sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u $ 164 ohm at tt, 523 ohm at ss_cold
+xcsi si vss cap_cmim w=6u l=6u $ 54 ff; si alone, a few ff behind 7.8 k, stopped transients on a time step too small
 
-* pins held low in power-down
-xmdi xi onb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ weak, only holds the pin
-xmdo xo onb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ weak, only holds the pin
+* pins pulled to vss in power-down, slowly, so that a stop shorter than the crystal's ring-down
+* keeps their charge
+xmdi xi onb vss vss sg13_lv_nmos w=0.15u l=50u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ long and narrow
+xmdo xo onb vss vss sg13_lv_nmos w=0.15u l=50u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ long and narrow
 
 .ends

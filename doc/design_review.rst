@@ -3,8 +3,9 @@ Design review
 
 The findings of the plan's review, the cases of its second review, those of the review of the
 whole circuit, those met while building the model, the counter's benches and its flow, and
-those of the reviews of the specification as built (R10 to R12) and of the plan for the second
-crystal range (P1 to P5), in the terms of this design. Each row names the case that failed on paper, the answer in the circuit or logic, and the
+those of the reviews of the specification as built (R10 to R12), of the plan for the second
+crystal range (P1 to P5), of the second range as built (R14 to R19) and of the plan for the
+restart (P6 to P12), in the terms of this design. Each row names the case that failed on paper, the answer in the circuit or logic, and the
 bench or row that covers it.
 
 .. list-table::
@@ -309,6 +310,82 @@ bench or row that covers it.
        the runs at range 1 took 29.0 (duty 19.5). Not met.
      - .ci/run prints the ngspice CPU sum and each bench's share; ci_cpu_time in the pending
        list
+   * - R14
+     - With the oscillator running, a 10 ns low pulse on en restarts the macro only once the stop
+       timer has run out, 0.82 us to 1.97 us after en fell. The pull-downs meanwhile take the
+       pins to vss with the crystal ringing, and fb's switches leave xi's mean 34% (tt) to 88%
+       (ss_cold) from its bias 2 us after en returns.
+     - serious
+     - The stop latch clears once on has fallen and the fb timer is precharged, so on rises 10 ns
+       to 33 ns after on's fall (77 ns to 151 ns after en fell). The pull-downs are long and weak
+       and keep the pins' charge through a stop shorter than the ring-down. fb ties xi to the
+       replica through 7.8 kΩ of rppd, so the ringing crystal's current stays in C1, with stage
+       three running, for 1.2 us to 1.75 us. Every low level of en is still a full stop.
+     - restart, restart_long and restart_range1 rows (xi's mean 2 us after stops of 10 ns,
+       400 ns and 5 us); restart_time row; make restart-long (20 us, 200 us and 600 us at tt,
+       runs/restart-long.log); disable bench pulses of 10 ns and 70 ns
+   * - R15
+     - The divider that holds the off units' plates at mid is gated by range alone, so at
+       range 0 it draws with en low: power_down 0.978 uA at range 0 against 0.647 uA at range 1
+       (ff_hot).
+     - moderate
+     - The divider's switch is driven by a NAND of on and not range, so it is cut in power-down
+       at either range. The plates start from vss at enable and charge through 1 MΩ.
+     - power_down and power_down_range1 rows; the plates' levels at release printed by the run
+       bench
+   * - R16
+     - CI's ngspice CPU grew to 160.7 core-minutes, the duty bench 95.0 of it.
+     - moderate
+     - The duty bench runs at trtol 3 at range 0, which saves about 27% a run there; range 1
+       keeps trtol 1, since trtol 3 stopped two mismatch samples (doc/failures.rst). .ci/run
+       prints each bench's core-minutes. The restart rows add their own runs. Not met.
+     - the per-bench table of .ci/run; ci_cpu_time in the pending list
+   * - R17
+     - The model settles at 229 mV (range 0) and 247 mV (range 1) on xi, against 263 mV and
+       375 mV in the duty bench.
+     - moderate
+     - Carried by the work on amplitude regulation, which is designed on this model.
+     - the issue on amplitude regulation
+   * - R18
+     - The README's results named a CI that ended in SIGNOFF FAIL, and the mismatch log held
+       range 0 only.
+     - low
+     - The README's results and the datasheet come from green clean-clone CIs, each named by
+       its commit, and runs/duty-mismatch.log holds both ranges (tree of a74f007).
+     - README, runs/duty-mismatch.log
+   * - R19
+     - A larger crystal C0 lowers Rneg steeply, and the datasheet did not give the largest C0.
+     - moderate
+     - make c0-sweep runs rneg against C0 at ff_cold, the corner with the smallest Rneg at both
+       ranges, and the datasheet plots it and states the largest C0 for −400 Ω.
+     - runs/c0-sweep.log; the datasheet
+   * - P6
+     - A stop just beyond the stop timer still finds the crystal ringing at 96% of its
+       amplitude, so a boundary set by that timer fails just beyond it.
+     - serious
+     - No boundary: every restart runs the same soft fb, which sets xi's mean against the
+       ringing crystal, and the weak pull-downs follow the ring-down rather than the stop timer.
+     - restart_long row (400 ns and 5 us at ss_cold and ff_hot); make restart-long
+   * - P7 to P10
+     - The plan for amplitude regulation.
+     - serious to moderate
+     - Carried by the work on amplitude regulation.
+     - the issue on amplitude regulation
+   * - P11
+     - A 10 ns pulse between two clk_raw edges would never reach the counter through its
+       two-flop synchroniser.
+     - checked, no fault
+     - hipxo_ctrl latches any low level of en asynchronously and drops run at once, and the
+       counter is reset while on is low at every restart.
+     - disable bench pulses of 10 ns and 70 ns; the restart bench checks that release is low
+       after the restart
+   * - P12
+     - With the pins floating on their charge through a stop, changing range moves C1b's plate
+       and xi by about 190 mV.
+     - moderate
+     - range may change only while en is low and the macro is at rest, after a stop longer than
+       the ring-down. The datasheet states it.
+     - the datasheet
 
 The crossings of the specification's ranges (slow transistors at 1.08 V with bcs passives at
 −40 C and 85 C, fast transistors at 1.08 V and 85 C with bcs passives, fast transistors at

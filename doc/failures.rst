@@ -474,3 +474,63 @@ Datasheet stopped on a figure that every mismatch sample shared
    ff_cold, range 1, gave freq_mhz as one number: signoff prints a figure that every sample
    gives to the shown digits without a range or sigma. The generator now reads such a figure
    as its own least and greatest value, and a test covers both forms.
+
+Restart after a short stop lost xi's bias
+   With the oscillator running, a 10 ns low pulse on en restarted the macro only when the stop
+   timer had run out, 0.82 us to 1.97 us after en fell. Meanwhile the pull-downs held xi and xo
+   at vss with the crystal still ringing, and the fast-bias pulse then tied both pins to the
+   replica through 10 um switches against about 2 mA of motional current. When fb ended at an
+   arbitrary phase of the crystal, the pins' charge set a mean up to the swing away from vm. A
+   scratch copy of the restart run at tt (run folders of the disable bench of the CI of 1c1269c,
+   rerun by hand) read xi's mean 2 us after en returned at 539 mV against 409 mV. The fix has four
+   parts. The stop latch is now cleared once on has fallen and the fb timer is precharged, which
+   restarts the macro 77 ns to 151 ns after en fell. The pull-downs are long and weak, so a stop
+   shorter than the crystal's ring-down keeps the pins' charge. xi is tied to the replica through
+   7.8 kΩ of rppd during fb, so the crystal's current stays in C1 and the replica sets only the
+   mean. Stage three runs with on, so that xo is driven throughout and no step reaches xi through
+   C0 when fb ends, and fb lasts 1.2 us to 1.75 us. Variants tried on the way, each rerun by hand
+   at the corners named:
+
+   - Hard switches with the restart moved earlier: 2.6% at tt, since the pins had hardly moved,
+     but the same release error as before for longer stops.
+   - 1 kΩ to 8 kΩ between switch and vm, switch on the pin: xi's mean rose to 488 mV during fb
+     at ss_cold. The NMOS switch, with its gate at 1.08 V, turns off on the pin's high half cycle
+     and conducts on the low one, so it rectified. The switch now sits on the replica's side.
+   - 0.5 kΩ to 4 kΩ on the pin with stage three off during fb: up to 6.0% (ff_hot, 5 us stop)
+     with the 3 pF timer, and up to 7.8% (range 1, ff_hot) with a 4.5 pF one. A small resistor
+     steps xi's mean by up to A/(ωRC1) when fb ends, a large one does not settle in the fb time,
+     and stage three turning on moved xo's mean by 100 mV to 180 mV, 6% of which reaches xi
+     through C0.
+   - 5.2 kΩ to 10 kΩ with stage three on and a 7 pF timer at the old mid threshold: range 1 at
+     ff_hot read 4.1% to 5.0%, since after fb ends xi drifts toward its mean in oscillation at
+     about 9 mV/us through RB, and fb ran from 1.14 us (ff_hot) to 1.71 us (ss_cold), too close
+     to the 2 us mark at the slow corner to be lengthened. The fb threshold is now a
+     low-threshold inverter, which follows the NMOS threshold and halves the spread, so fb ends
+     later at the fast corners.
+
+Restart bench at a looser truncation tolerance
+   The restart deck runs the released counter's bridges, which lower trtol to 1. At tt, 10 ns,
+   bias_err_pct read 1.19% at trtol 1 (106 s), 2.34% at trtol 3 (47 s), 1.92% at trtol 7 (28 s)
+   and 1.05% in a reference at reltol 1e-3 and a 0.25 ns ceiling (157 s). The looser settings
+   moved the figure by up to 1.3 points, so the deck keeps trtol 1.
+
+Fast bias left two nodes that stopped transients
+   The first stop_dead runs with the new fast bias stopped on a time step too small at 107 ns
+   (tt, range 0) and 136 ns (ff_hot, range 0), naming the bench's range driver, and one restart
+   run at ff_cold, range 1, at 411 ns. Two nodes of hipxo_fastbias were the cause: si, a few fF of
+   switch junction behind 7.8 kΩ from xi, and vm, which floated once fb ended. Disconnecting the
+   resistor let the run pass. Each node now has a device of its own: 54 fF of cap_cmim on si,
+   and an NMOS that holds vm at vss outside fb.
+
+A node floating between two off switches in hipxo_cload
+   The off-plate divider was first cut by a second PMOS in series with the one gated by range.
+   At range 1 with on low both were off, and the node between them floated on a few fF. The
+   stop_dead run at tt, range 1, stopped on a time step too small at 1.09 us, when on fell. The
+   divider's switch is now driven by a NAND of on and not range.
+
+Weak pull-downs raised the power-down current
+   With the long pull-downs (0.15 um by 50 um), leakage holds xi and xo at about 40 mV in
+   power-down, and the core's stacks leak more: power_down at ff_hot read 0.76 uA at both
+   ranges against 0.65 uA at range 1 with the old 1 um pull-downs (idle bench at ff_hot, range 1,
+   rerun by hand with each). It stays far under 2 uA, and the pull-downs keep the pins' charge
+   through a stop shorter than the ring-down, so they stay.

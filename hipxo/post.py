@@ -264,10 +264,16 @@ def duty():
 
 def run():
     vdd = supply()
-    tran, t = transient("run.raw", 23e-6)
+    tran, t = transient("run.raw", 24e-6)
     v = lambda name: rawfile.vector(tran, name).real
     clk, clk_raw = v("v(clk)"), v("v(xdut.clk_raw)")
     show("release_cycles", measure.release_cycles(t, clk_raw, clk, vdd))
+
+    # the off units' plates start from vss at enable, and their divider's mid point at release
+    release = measure.crossings(t, clk, vdd / 2, rising=True)[0]
+    for node in ("p1", "p2", "mid"):
+        level = measure.mean(t, v(f"v(xdut.xcload.{node})"), release - 20e-9, release)
+        show(f"{node}_at_release_mv", level * 1e3)
     show("glitches", measure.glitches(t, clk, vdd, 1 / 50e6))
     first = measure.full_swing_rising_edges(t, clk_raw, vdd)[0]
     enable = measure.crossings(t, v("v(en)"), vdd / 2, rising=True)[0]
@@ -476,8 +482,60 @@ def squarer():
     show("duty_pct", measure.duty_cycle(times, values, vdd, np.sum(rises >= start) - 1))
 
 
+def restart():
+    vdd, period = supply(), crystal_frequency() ** -1
+    deck = run_folder() / "run.sp"
+    tran = plot("restart.raw", "transient")
+    t = tran.scale.real
+    v = lambda vector: rawfile.vector(tran, vector).real
+    en, on, fb, xi = v("v(en)"), v("v(xdut.on)"), v("v(xdut.fb)"), v("v(xi)")
+
+    fall = measure.crossings(t, en, vdd / 2, rising=False)
+    back = measure.crossings(t, en, vdd / 2, rising=True)
+    if not fall.size or not back.size:
+        raise measure.MeasurementError("en does not fall and return")
+    fall, back = fall[0], back[back > fall[0]][0]
+    window = back + 2e-6
+    if t[-1] < window + period:
+        raise measure.MeasurementError(f"restart.raw stops at {t[-1]:g} s, before {window + period:g} s")
+
+    # on falls once the clock is quiet, then rises again after the minimum off time
+    offs = measure.crossings(t, on, vdd / 2, rising=False)
+    offs = offs[offs > fall]
+    if not offs.size:
+        raise measure.MeasurementError("on does not fall after en falls")
+    rises = measure.crossings(t, on, vdd / 2, rising=True)
+    rises = rises[rises > offs[0]]
+    if not rises.size:
+        raise measure.MeasurementError("on does not rise again after en returns")
+    show("restart_ns", (rises[0] - fall) * 1e9)
+    show("restart_delay_ns", (rises[0] - max(back, offs[0])) * 1e9)
+
+    # fb at the restart, and a full stop: release stays low for the new count
+    fb_rises = measure.crossings(t, fb, vdd / 2, rising=True)
+    fb_rises = fb_rises[fb_rises >= rises[0] - 1e-9]
+    fb_falls = measure.crossings(t, fb, vdd / 2, rising=False)
+    if not fb_rises.size or not np.any(fb_falls > fb_rises[0]):
+        raise measure.MeasurementError("no whole fb pulse at the restart")
+    fb_end = fb_falls[fb_falls > fb_rises[0]][0]
+    show("fb_ns", (fb_end - fb_rises[0]) * 1e9)
+    show("fb_end_us", (fb_end - back) * 1e6)
+    if v("v(xdut.release)")[-1] > vdd / 2:
+        raise measure.MeasurementError("release is high at the end of the run, so the count did not restart")
+
+    # xi's mean 2 us after en returns against the operating point with en high
+    rerun(deck, "restart_op", variant(deck, {}), ["op", "write restart_op.raw v(xi)"])
+    xi_op = rawfile.vector(plot("restart_op.raw", "operating"), "v(xi)").real[0]
+    xi_after = measure.mean(t, xi, window, window + period)
+    show("bias_err_pct", 100 * abs(xi_after - xi_op) / xi_op)
+    show("xi_op_mv", xi_op * 1e3)
+    show("xi_mv", xi_after * 1e3)
+    show("xi_before_mv", measure.mean(t, xi, fall - period, fall) * 1e3)
+    print(f"cpu: {analysis_seconds(run_folder() / 'run.log'):.1f} s")
+
+
 BENCHES = {"rneg": rneg, "loop": loop_bench, "duty": duty, "run": run, "grow": grow,
-           "disable": disable, "wake": wake, "squarer": squarer}
+           "disable": disable, "wake": wake, "squarer": squarer, "restart": restart}
 
 
 def main(argv):

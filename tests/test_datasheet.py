@@ -264,6 +264,7 @@ def make_tree(root):
     shutil.copytree(CASE / "signoff", root / "signoff")
     (root / "runs").mkdir()
     shutil.copy(CASE / "duty-mismatch.log", root / "runs")
+    shutil.copy(CASE / "c0-sweep.log", root / "runs")
     spec_folder = root / "build" / "hipxo" / "spec"
     spec_folder.mkdir(parents=True)
     shutil.copy(CASE / "values_range.csv", spec_folder / "values.csv")
@@ -314,7 +315,8 @@ def test_datasheet_at_both_ranges(tree):
     assert "   * - ``rneg_pads``" in text and "     - slow cpad=2e-12 range=0" in text
     assert "     - extracted core with schematic blocks" in text
     assert set(pictures) == {"datasheet_rneg.png", "datasheet_startup.png", "datasheet_pulling.png",
-                             "datasheet_duty.png"}
+                             "datasheet_duty.png", "datasheet_c0.png"}
+    assert "up to a C0 of 3.5 pF at range 0, 50 MHz crystal and beyond 4 pF at range 1" in text
     for data in pictures.values():
         assert data.startswith(b"\x89PNG") and len(data) < 80_000
 
@@ -379,3 +381,29 @@ def test_stale_mismatch_log_fails(tree):
     log.write_text(log.read_text().replace("range=1.0: duty_pct=47.903", "range=1.0: duty_pct=47.95"))
     with pytest.raises(DatasheetError, match="duty at fast, range 1 is 47.95"):
         datasheet.build("test run", tree, tree.parent)
+
+
+def test_c0_log():
+    corner, points = datasheet.read_c0_log(CASE / "c0-sweep.log")
+    assert corner == "fast"
+    assert points[0] == [(1.5, -990), (3.0, -500), (4.0, -300)]
+    assert datasheet.largest_c0(points[0]) == pytest.approx(3.5)
+    assert datasheet.largest_c0(points[1]) is None
+
+
+def test_c0_beyond_the_limit_at_the_smallest_c0_fails():
+    with pytest.raises(DatasheetError, match="already at 1.5 pF"):
+        datasheet.largest_c0([(1.5, -300), (3.0, -200)])
+
+
+@pytest.mark.parametrize("line, message", [
+    ("rneg slow crystal_c0=2e-12 range=0.0: rneg_ohm=-900", "2 corners"),
+    ("rneg fast range=0.0: rneg_ohm=-900", "not a corner, a crystal_c0 and a range"),
+    ("rneg fast crystal_c0=2e-12 range=0.0: gm_ms=100", "no rneg_ohm"),
+    ("rneg fast crystal_c0=2e-12 range=0.0 rneg_ohm=-900", "unexpected line"),
+])
+def test_garbled_c0_log_fails(tmp_path, line, message):
+    path = tmp_path / "c0-sweep.log"
+    path.write_text((CASE / "c0-sweep.log").read_text() + line + "\n")
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.read_c0_log(path)
