@@ -52,7 +52,7 @@ pad-sweep: build
 # rneg at either range, for the datasheet; log kept in runs/
 c0-sweep: build
 	@mkdir -p runs
-	signoff sim $(CONFIG) rneg --corner ff_cold --at range=0,1 \
+	signoff sim $(CONFIG) rneg --corner ff_cold --at range=0,1 --at cpad=0 \
 	  --at crystal_c0=1e-12,1.5e-12,2e-12,2.5e-12,3e-12,3.5e-12,4e-12,5e-12,6e-12 \
 	  --samples 0 -j $(JOBS) --out build/signoff/c0-sweep | tee runs/c0-sweep.log
 

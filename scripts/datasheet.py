@@ -362,14 +362,16 @@ def read_mismatch_log(path):
 
 def read_c0_log(path):
     """(corner, {range: [(c0 in pF, rneg in ohm)]}) of the log of make c0-sweep, which runs rneg at one
-    corner against the crystal's shunt capacitance crystal_c0."""
+    corner against the crystal's shunt capacitance crystal_c0, with no pad capacitance."""
     corners, points = set(), {}
     for index, text in enumerate(read_text(path).splitlines(), 1):
         place = f"{path}:{index}"
         if match := re.fullmatch(r"rneg ([^:]+): (.+)", text):
             corner, conditions, sample = parse_where(match.group(1), place)
-            if sample is not None or set(conditions) != {"crystal_c0", "range"}:
+            if sample is not None or set(conditions) - {"cpad"} != {"crystal_c0", "range"}:
                 raise DatasheetError(f"{place}: {match.group(1)!r} is not a corner, a crystal_c0 and a range")
+            if number(conditions.get("cpad", "0"), place) != 0:
+                raise DatasheetError(f"{place}: {match.group(1)!r} adds pad capacitance")
             found = re.search(r"(?:^|, )rneg_ohm=(\S+?)(?:,|$)", match.group(2))
             if not found:
                 raise DatasheetError(f"{place}: no rneg_ohm")

@@ -399,6 +399,7 @@ def test_c0_beyond_the_limit_at_the_smallest_c0_fails():
 @pytest.mark.parametrize("line, message", [
     ("rneg slow crystal_c0=2e-12 range=0.0: rneg_ohm=-900", "2 corners"),
     ("rneg fast range=0.0: rneg_ohm=-900", "not a corner, a crystal_c0 and a range"),
+    ("rneg fast cpad=2e-12 crystal_c0=2e-12 range=0.0: rneg_ohm=-900", "adds pad capacitance"),
     ("rneg fast crystal_c0=2e-12 range=0.0: gm_ms=100", "no rneg_ohm"),
     ("rneg fast crystal_c0=2e-12 range=0.0 rneg_ohm=-900", "unexpected line"),
 ])
