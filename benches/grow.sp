@@ -9,8 +9,8 @@
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
 
-* en rises at 20 ns. on3 follows 400 ns later, the earliest end of the fast-bias pulse that the
-* plan allows, which releases the trip stage on the least settled divider.
+* en rises at 20 ns. on3 follows 400 ns later, earlier than the fast-bias pulse ever ends (1.2 us
+* at ff_cold), which releases the trip stage on a less settled divider than in the macro.
 venin enin 0 pwl(0 0 20n 0 20.1n {vdd})
 venin3 enin3 0 pwl(0 0 420n 0 420.1n {vdd})
 xen en enin vbench 0 sg13g2_buf_2

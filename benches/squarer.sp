@@ -9,10 +9,10 @@
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
 
-* on, onb and on3 from kit cells on the bench supply. en rises at 20 ns, and on3 1 us later,
-* the latest end of the fast-bias pulse that the plan allows.
+* on, onb and on3 from kit cells on the bench supply. en rises at 20 ns, and on3 1.8 us later,
+* after the latest end of the fast-bias pulse (1.75 us at ss_hot).
 venin enin 0 pwl(0 0 20n 0 20.1n {vdd})
-venin3 enin3 0 pwl(0 0 1.02u 0 1.0201u {vdd})
+venin3 enin3 0 pwl(0 0 1.82u 0 1.8201u {vdd})
 xon on enin vbench 0 sg13g2_buf_2
 xonb onb enin vbench 0 sg13g2_inv_1
 xon3 on3 enin3 vbench 0 sg13g2_buf_2

@@ -73,7 +73,7 @@ xps tf on vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8
 xrf tf fm vss rppd w=0.5u l=600u b=0 $ fb timer, rppd for its narrow spread, 305 k
 xns fm on fn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ discharges the fb timer, two in series so it leaks less in power-down
 xnt fn on vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ discharges the fb timer, two in series so it leaks less in power-down
-xcf tf vss cap_cmim w=58.3u l=58.3u $ fb timer capacitor, 5.1 pf: fb ends 1.3 us to 1.8 us after on rises, once xi has settled on vm
+xcf tf vss cap_cmim w=58.3u l=58.3u $ fb timer capacitor, 5.1 pf: fb lasts 1.2 us to 1.75 us, so that xi settles on vm against a ringing crystal
 
 * fb timer precharged, with a high threshold and a delay so that a restart finds tf at vdd and fb runs
 * its full length

@@ -25,7 +25,7 @@ Block diagram
     xi --+------| stage 1 --> stage 2 (RF || CF) --> stage 3     |------+-- xo
          |      | RB from xo to xi, pbias filtered at the headers |      |
          |      +------------------------------------------------+      |
-         +----- hipxo_fastbias (replica, pin switches, pull-downs) -----+
+         +----- hipxo_fastbias (replica, xi's path, weak pull-downs) ---+
          +----- hipxo_cload: C1 24 (36) pF        C2 12 (18) pF, range -+
          |
          +--> hipxo_squarer (on, on3) --> clk_raw --+--> hipxo_qual (run, rst_n = on) --> release
@@ -53,7 +53,8 @@ Pins
    * - range
      - input
      - Crystal range: 0 for a 50 MHz crystal (C1 24 pF, C2 12 pF), 1 for a 24 MHz to 27 MHz
-       crystal (C1 36 pF, C2 18 pF). Static, and changed only while ``en`` is low.
+       crystal (C1 36 pF, C2 18 pF). Static. It may change only while ``en`` is low and the
+       crystal has rung down, 200 us after ``en`` fell at range 0 and 600 us at range 1.
    * - xi
      - analog
      - Crystal, amplifier input and C1.
@@ -105,32 +106,78 @@ The characteristics below were simulated with two bench crystals, each with Rm =
 Operation
 ---------
 
-While ``en`` is low, every block is off, pbias sits at vdd, xi and xo are held at vss and the
-counter is reset. The supply current is leakage only.
+While ``en`` is low, every block is off, pbias sits at vdd and the counter is reset. Two long,
+weak NMOS pull xi and xo toward vss, slowly enough (about 100 us at tt) that a stop shorter than
+the crystal's ring-down keeps the pins' charge. The supply current is leakage only.
 
-When ``en`` rises, the constant-gm reference starts and the fast-bias pulse (fb) ties xi and xo
-to a replica of the amplifier's trip point while stage three is off. When fb ends, stage three
-turns on and the self-bias resistor RB takes over. The crystal then starts from its thermal
-motion and its amplitude grows with a time constant of 2·Lm/(\|Rneg\| − Rm). The squarer gives
-no edge below its threshold at xi, so the counter starts only on an oscillation that has grown
-past that level. In the CI of 9e0a56f, fb lasted 491 ns to 765 ns over the corners (wake bench),
-the time constant was 5.7 us at tt and the threshold 37 mV to 40 mV (model bench). After 1024 counted rising edges of ``clk_raw`` and
-its synchroniser, ``release`` rises and the clock gate passes whole pulses to ``clk``.
+When ``en`` rises, the constant-gm reference starts and the fast-bias pulse (fb) ties xi to a
+replica of the amplifier's trip point through 7.8 kΩ of rppd, while the whole amplifier runs.
+The resistor sets only xi's mean: the current of a crystal that is still ringing stays in C1.
+When fb ends, the self-bias resistor RB holds the bias and the squarer starts. From rest, the
+crystal then grows from its thermal motion with a time constant of 2·Lm/(\|Rneg\| − Rm). The
+squarer gives no edge below its threshold at xi, so the counter starts only on an oscillation
+that has grown past that level. In the CI of {CI}, fb lasted 1.20 us (ff_cold) to 1.75 us
+(ss_hot), and in the CI of 9e0a56f the time constant was 5.7 us at tt and the threshold 37 mV
+to 40 mV (model bench). After 1024 counted rising edges of ``clk_raw`` and its synchroniser,
+``release`` rises and the clock gate passes whole pulses to ``clk``.
 
 When ``en`` falls, ``release`` is cleared on a rising edge of ``clk_raw`` after the synchroniser,
 so the gate closes between pulses. ``on`` falls once ``release`` and ``clk_raw`` are both low,
 within 4.5 oscillator periods, and the analog blocks stop. The clock gate's latch then already
 holds ``release`` low, so the last clk pulse is whole. If ``clk_raw`` has stopped, for example
 with a failed or missing crystal, the stop timer of hipxo_ctrl ends the stop 0.48 us (ff_hot) to
-1.6 us (ss_cold) after ``en`` falls. Any low level of ``en`` is a full stop: the macro starts
-again only once the stop timer has run out, 0.8 us (ff_hot) to 2.0 us (ss_cold) after ``en``
-fell, with a fresh fast-bias pulse. These times come from runs of hipxo_ctrl alone and of the
-disable bench (signoff sim at tt and ff_hot while the stop logic was built).
+1.6 us (ss_cold) after ``en`` falls.
+
+Any low level of ``en`` is a full stop: the counter is reset, and ``release`` stays low for 1024
+new cycles. The macro starts again as soon as ``on`` has fallen and ``en`` is back, after a
+minimum off time of 10 ns to 33 ns in which the fb timer is precharged, and then runs a whole fb
+pulse. A restart finds the crystal still ringing after any stop shorter than its ring-down, and
+xi's mean 2 us after ``en`` returns lies within the wake row's 5% of its operating point:
+
+.. list-table:: Restart after a stop
+   :header-rows: 1
+   :widths: 14 12 22 22 30
+
+   * - Stop (``en`` low)
+     - Range
+     - ``on`` rises after ``en`` falls
+     - xi's mean 2 us after ``en`` returns, from its operating point
+     - Run
+   * - 10 ns
+     - 0
+     - 77 ns (ff_cold) to 103 ns (ss_hot)
+     - 0.2% to 2.2% (ss_cold)
+     - CI of {CI}, five corners
+   * - 10 ns
+     - 1
+     - 125 ns (ff_hot), 141 ns (ss_cold)
+     - 4.2% (ff_hot), 1.9% (ss_cold)
+     - CI of {CI}
+   * - 400 ns
+     - 0
+     - as ``en`` returns
+     - 1.1% (ff_hot), 2.2% (ss_cold)
+     - CI of {CI}
+   * - 5 us
+     - 0
+     - as ``en`` returns
+     - 1.0% (ff_hot), 2.8% (ss_cold)
+     - CI of {CI}
+{LONG}
+
+A short pulse on ``en`` therefore costs the stop (up to 4.5 periods), the minimum off time, the
+fb pulse and the 1024 counted cycles. The crystal's amplitude decays with a time constant of
+2·Lm/Rm, 84 us at range 0 and 253 us at range 1, so it keeps 96% of its amplitude through a 3 us
+stop and a tenth of it after about 195 us (range 0) and 580 us (range 1).
 
 ``range`` selects the load. At range 1 an NMOS switch ties the bottom plate of C1b (12 pF) on xi
 and of C2b (6 pF) on xo to vss. At range 0 the switches are off, and the bottom plates are held
 at mid-supply from a divider of their own through 1 MΩ, so the off units add about 0.18 pF on xi
-and 0.10 pF on xo and no DC path reaches a pin. ``range`` must not change while ``en`` is high.
+and 0.10 pF on xo and no DC path reaches a pin. The divider is cut while ``on`` is low, so the
+plates start from vss at enable and charge through their 1 MΩ with a time constant of about
+12 us. ``range`` may change only while ``en`` is low and the crystal has rung down (200 us after
+``en`` fell at range 0, 600 us at range 1): through a shorter stop the pins keep their charge,
+and a switched unit's plate moving under a floating pin shifts xi by about 190 mV.
 
 Electrical characteristics
 --------------------------

@@ -16,7 +16,7 @@ second range, selected by `range`, switches more load capacitance onto the pins 
  xi --+------| stage 1 --> stage 2 (RF || CF) --> stage 3     |------+-- xo
       |      | RB from xo to xi, pbias filtered at the headers |      |
       |      +------------------------------------------------+      |
-      +----- hipxo_fastbias (replica, pin switches, pull-downs) -----+
+      +----- hipxo_fastbias (replica, xi's path, weak pull-downs) ---+
       +----- hipxo_cload: C1 24 (36) pF        C2 12 (18) pF, range -+
       |
       +--> hipxo_squarer (on, on3) --> clk_raw --+--> hipxo_qual (run, rst_n = on) --> release
@@ -28,7 +28,7 @@ second range, selected by `range`, switches more load capacitance onto the pins 
 |---|---|---|
 | vdd, vss | supply | 1.08 V to 1.32 V |
 | en | input | high runs the oscillator, low powers the macro down; asynchronous, and any low level is a full stop. Must be low while vdd ramps |
-| range | input | crystal range: 0 for 50 MHz (C1 24 pF, C2 12 pF), 1 for 24 MHz to 27 MHz (C1 36 pF, C2 18 pF); static, changed only while en is low |
+| range | input | crystal range: 0 for 50 MHz (C1 24 pF, C2 12 pF), 1 for 24 MHz to 27 MHz (C1 36 pF, C2 18 pF); static, changed only while en is low and the crystal has rung down (200 us after en fell at range 0, 600 us at range 1) |
 | xi, xo | analog | crystal; xi is the amplifier input and C1, xo the output and C2 |
 | clk | output | qualified clock, low until released |
 | ready | output | high while clk is released |
