@@ -57,11 +57,13 @@ c0-sweep: build
 	  --samples 0 -j $(JOBS) --out build/signoff/c0-sweep | tee runs/c0-sweep.log
 
 # restarts after stops of 20 us and of about the crystal's ring-down (200 us at range 0, 600 us
-# at range 1) at tt and both ranges, outside CI; about an hour for the longest runs. Log kept in runs/
+# at range 1) at tt, outside CI; about an hour for the longest run. Log kept in runs/
 restart-long: build
 	@mkdir -p runs
-	signoff sim $(CONFIG) restart --corner tt --at range=0,1 --at t_low=2e-5,2e-4,6e-4 \
+	signoff sim $(CONFIG) restart --corner tt --at range=0 --at t_low=2e-5,2e-4 \
 	  --samples 0 -j $(JOBS) --out build/signoff/restart-long | tee runs/restart-long.log
+	signoff sim $(CONFIG) restart --corner tt --at range=1 --at t_low=2e-5,6e-4 \
+	  --samples 0 -j $(JOBS) --out build/signoff/restart-long-range1 | tee -a runs/restart-long.log
 
 # the shortest bench of each block once at the corner crossings, the fast-bias one-shot at its
 # shortest, and the benches that range 1 changes at range 1; outside CI, with its log kept in runs/

@@ -15,12 +15,12 @@ xmvd vm fbb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 * xi to vm through rppd, so that the crystal's current at the pin stays in c1 and the replica sets
 * only the pin's mean. The switch sits on the replica's side, where it sees no swing. xo needs no
 * path, since stage 3 drives it during fb.
-xrsi xi si vss rppd w=1u l=30u b=0 $ 7.8 k against 24 pf, 190 ns; the part of the crystal's current that it takes, and so the step in xi's mean when fb ends, is at most 2.3% of xi's swing
+xrsi xi si vss rppd w=1u l=30u b=0 $ 7.8 k, 190 ns against 24 pf; it carries under 2.3% of the crystal's current, so the end of fb moves xi's mean little
 xmsin si fb vm vss sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u $ 164 ohm at tt, 523 ohm at ss_cold
 xcsi si vss cap_cmim w=6u l=6u $ 54 ff; si alone, a few ff behind 7.8 k, stopped transients on a time step too small
 
-* pins pulled to vss in power-down, slowly, so that a stop shorter than the crystal's ring-down
-* keeps their charge
+* pins pulled to vss in power-down, slowly, so that a stop of a few us keeps most of their charge;
+* with the crystal ringing, xi's mean falls with a time constant of about 30 us at tt
 xmdi xi onb vss vss sg13_lv_nmos w=0.15u l=50u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ long and narrow
 xmdo xo onb vss vss sg13_lv_nmos w=0.15u l=50u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ long and narrow
 

@@ -97,6 +97,9 @@ Operating conditions
    * - Pad and ESD capacitance
      - up to 8 pF from each of xi and xo to vss
      - see "Pad capacitance"
+   * - Crystal shunt capacitance C0
+     - up to 2.5 pF (range 0), 3.5 pF (range 1)
+     - rneg at −400 Ω or below at ff_cold, the plot of rneg against C0
 
 The characteristics below were simulated with two bench crystals, each with Rm = 80 Ω and a
 25 nH lead: at range 0, Cm = 3 fF, Lm = 3.377 mH and C0 = 1.5 pF, whose series resonance is
@@ -107,8 +110,9 @@ Operation
 ---------
 
 While ``en`` is low, every block is off, pbias sits at vdd and the counter is reset. Two long,
-weak NMOS pull xi and xo toward vss, slowly enough (about 100 us at tt) that a stop shorter than
-the crystal's ring-down keeps the pins' charge. The supply current is leakage only.
+weak NMOS pull xi and xo toward vss, slowly, so that a stop of a few microseconds keeps most of
+the pins' charge. With the crystal ringing, xi's mean falls with a time constant of about 30 us
+at tt (runs/restart-long.log). The supply current is leakage only.
 
 When ``en`` rises, the constant-gm reference starts and the fast-bias pulse (fb) ties xi to a
 replica of the amplifier's trip point through 7.8 kΩ of rppd, while the whole amplifier runs.
@@ -163,7 +167,26 @@ xi's mean 2 us after ``en`` returns lies within the wake row's 5% of its operati
      - as ``en`` returns
      - 1.0% (ff_hot), 2.8% (ss_cold)
      - CI of {CI}
-{LONG}
+   * - 20 us
+     - 0
+     - as ``en`` returns
+     - 2.4% (tt)
+     - runs/restart-long.log, tree of 7eb56f2
+   * - 200 us
+     - 0
+     - as ``en`` returns
+     - 1.7% (tt)
+     - runs/restart-long.log, tree of 7eb56f2
+   * - 20 us
+     - 1
+     - as ``en`` returns
+     - 0.4% (tt)
+     - runs/restart-long.log, tree of 7eb56f2
+   * - 600 us
+     - 1
+     - as ``en`` returns
+     - 1.6% (tt)
+     - runs/restart-long.log, tree of 7eb56f2
 
 A short pulse on ``en`` therefore costs the stop (up to 4.5 periods), the minimum off time, the
 fb pulse and the 1024 counted cycles. The crystal's amplitude decays with a time constant of
@@ -200,7 +223,7 @@ from:
 Notes on the figures
 --------------------
 
-The figures in these notes come from the clean-clone CI of 8568533. The tables above name the
+The figures in these notes come from the clean-clone CI of {CI}. The tables above name the
 run that they come from.
 
 The model's negative resistance at the crystal's frequency is that of the TICF's equations with
@@ -244,8 +267,8 @@ Pad capacitance
 ---------------
 
 Pads and ESD devices at xi and xo add to C1 and C2. The rneg_pads row holds the negative
-resistance with 2 pF more from each pin to vss at every corner and both ranges (−1024 Ω at
-ss_cold, range 0, at worst), and ``make pad-sweep`` ran 0 pF to 8 pF (runs/pad-sweep.log, on the
+resistance with 2 pF more from each pin to vss at every corner and both ranges (−1022 Ω at
+ss_cold, range 0, at worst, CI of {CI}), and ``make pad-sweep`` ran 0 pF to 8 pF (runs/pad-sweep.log, on the
 tree of 2cfa3f7):
 
 .. list-table::

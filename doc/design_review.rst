@@ -318,7 +318,7 @@ bench or row that covers it.
      - serious
      - The stop latch clears once on has fallen and the fb timer is precharged, so on rises 10 ns
        to 33 ns after on's fall (77 ns to 151 ns after en fell). The pull-downs are long and weak
-       and keep the pins' charge through a stop shorter than the ring-down. fb ties xi to the
+       and keep most of the pins' charge through a stop of a few us. fb ties xi to the
        replica through 7.8 kΩ of rppd, so the ringing crystal's current stays in C1, with stage
        three running, for 1.2 us to 1.75 us. Every low level of en is still a full stop.
      - restart, restart_long and restart_range1 rows (xi's mean 2 us after stops of 10 ns,
@@ -364,7 +364,8 @@ bench or row that covers it.
        amplitude, so a boundary set by that timer fails just beyond it.
      - serious
      - No boundary: every restart runs the same soft fb, which sets xi's mean against the
-       ringing crystal, and the weak pull-downs follow the ring-down rather than the stop timer.
+       ringing crystal whatever the pins kept, from the whole charge after a short stop to none
+       after a long one.
      - restart_long row (400 ns and 5 us at ss_cold and ff_hot); make restart-long
    * - P7 to P10
      - The plan for amplitude regulation.

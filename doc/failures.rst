@@ -485,7 +485,7 @@ Restart after a short stop lost xi's bias
    rerun by hand) read xi's mean 2 us after en returned at 539 mV against 409 mV. The fix has four
    parts. The stop latch is now cleared once on has fallen and the fb timer is precharged, which
    restarts the macro 77 ns to 151 ns after en fell. The pull-downs are long and weak, so a stop
-   shorter than the crystal's ring-down keeps the pins' charge. xi is tied to the replica through
+   of a few microseconds keeps most of the pins' charge. xi is tied to the replica through
    7.8 kΩ of rppd during fb, so the crystal's current stays in C1 and the replica sets only the
    mean. Stage three runs with on, so that xo is driven throughout and no step reaches xi through
    C0 when fb ends, and fb lasts 1.2 us to 1.75 us. Variants tried on the way, each rerun by hand
@@ -532,5 +532,12 @@ Weak pull-downs raised the power-down current
    With the long pull-downs (0.15 um by 50 um), leakage holds xi and xo at about 40 mV in
    power-down, and the core's stacks leak more: power_down at ff_hot read 0.76 uA at both
    ranges against 0.65 uA at range 1 with the old 1 um pull-downs (idle bench at ff_hot, range 1,
-   rerun by hand with each). It stays far under 2 uA, and the pull-downs keep the pins' charge
-   through a stop shorter than the ring-down, so they stay.
+   rerun by hand with each). It stays far under 2 uA, and the pull-downs keep most of the pins'
+   charge through a stop of a few microseconds, so they stay.
+
+Long restart runs stopped by the bench's time-out
+   The first make restart-long ran the stops of 200 us and 600 us into the restart bench's
+   20-minute time-out, while other simulations shared the machine (about 8 s of analysis for each
+   microsecond of stop at the 0.5 ns ceiling). The bench's time-out is now 180 minutes, and the
+   target runs the two stops that the ring-down asks for at each range, 200 us at range 0 and
+   600 us at range 1, beside 20 us at both.

@@ -3,7 +3,9 @@
 HIPXO is a 50 MHz Pierce crystal oscillator hard macro for IHP SG13G2 (sg13_lv devices, 1.08 V to
 1.32 V, −40 C to 85 C). It is the reference clock of a chip that powers its clock down between
 bursts. With `en` low it draws leakage only. After `en` rises it restores its bias within 2 us and
-releases a glitch-free clock after 1024 oscillator cycles. The sustaining amplifier is a triple
+releases a glitch-free clock after 1024 oscillator cycles. A stop of any length, down to a 10 ns
+pulse on `en`, restarts it as soon as the stop is complete, with xi's bias restored against a
+crystal that still rings. The sustaining amplifier is a triple
 inverter with center feedback (TICF) whose stage currents follow a constant-gm reference. A
 second range, selected by `range`, switches more load capacitance onto the pins for 24 MHz to
 27 MHz crystals. The reference manual is [doc/datasheet.rst](doc/datasheet.rst).
@@ -45,9 +47,15 @@ fundamental crystal with C0 = 1.5 pF and a load of 8 pF (C1 24 pF and C2 12 pF i
 `range` 1 it is a 25 MHz crystal with Cm = 4 fF, C0 = 2 pF and a load of 12 pF (C1 36 pF and
 C2 18 pF); crystals from 24 MHz to 27 MHz fit that range. The amplifier does not limit the
 amplitude, so the crystal sees the drive power in Rm of the table below (duty bench, settled
-amplitude, clean-clone CI of 8568533). xo swings from rail to rail at both ranges. The crystal
+amplitude, clean-clone CI of {CI}). xo swings from rail to rail at both ranges. The crystal
 must therefore be rated for a drive level of at least 360 uW at range 0 and 330 uW at range 1,
 more than many small crystals allow and more than the 300 uW budget of the plan.
+
+The crystal's shunt capacitance C0 lowers the negative resistance steeply. At ff_cold, the corner
+with the smallest rneg at both ranges, rneg stays at −400 Ω or below up to a C0 of 2.5 pF at
+range 0 and 3.5 pF at range 1 (`make c0-sweep`, runs/c0-sweep.log on the tree of bd37b9e), so a
+25 MHz crystal in an HC-49 package, whose C0 is often 5 pF (−204 Ω), is outside the macro's
+range.
 
 | Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -66,7 +74,7 @@ pulling in the CI of 2cfa3f7), so the crystal's load must be specified with the 
 
 ## Results
 
-The figures below come from `bash .ci/run` on a clean clone of commit 8568533 (2026-12-26),
+The figures below come from `bash .ci/run` on a clean clone of commit {CI} (2026-12-26),
 unless a row names another run. It ran `signoff run signoff/hipxo.toml`, in which the core is
 simulated from its extraction with the fingers merged and the other blocks from their
 schematics with junction areas and estimated wire loads, and `signoff run
@@ -79,22 +87,25 @@ made from a sign-off run by `make datasheet`.
 |---|---|---|---|
 | rneg, extracted core, fingers merged | ≤ −400 Ω | −1244 Ω | −992 Ω (ff_cold) |
 | rneg, extracted core, per finger (hipxo_core configuration) | ≤ −400 Ω | −1330 Ω | −1046 Ω (ff_cold) |
-| rneg_pads (own), 2 pF more at each pin, range 0 | ≤ −400 Ω | −1209 Ω | −1024 Ω (ss_cold) |
+| rneg_pads (own), 2 pF more at each pin, range 0 | ≤ −400 Ω | −1208 Ω | −1022 Ω (ss_cold) |
 | parasitic, extracted core | ≤ −6 dB | −16.2 dB at 225 MHz | −13.2 dB at 260 MHz (ff_cold) |
-| duty | 45% to 55% | 49.58% | 49.28% (ff_cold), 50.46% (ss_cold) |
-| duty_mismatch | 45% to 55%, 20 samples at tt | 49.33% to 50.05% | tt only |
+| duty | 45% to 55% | 49.58% | 49.28% (ff_cold), 50.45% (ss_cold) |
+| duty_mismatch | 45% to 55%, 20 samples at tt | 49.15% to 49.83% | tt only |
 | duty under mismatch at every corner and range (own, runs/duty-mismatch.log from `make duty-mismatch` on the tree of a74f007) | 45% to 55%, 20 samples a corner and range | 49.33% to 50.05% (range 0), 48.63% to 49.12% (range 1) | 48.55% (ff_cold, range 1) to 51.24% (ss_cold, range 0) |
 | clock | 49.95 MHz to 50.05 MHz | 49.990 MHz | 49.988 MHz (ss_cold) |
 | power | ≤ 3 mW at tt | 1.29 mW | (2.09 mW at ff_hot, not a row) |
-| wake | ≤ 5% | 0.12% | 0.14% (ff_hot) |
-| bias_start | ≤ 5% | 0.08% | 3.49% (ss_cold) |
-| power_down | ≤ 2 uA | 0.20 uA | 0.98 uA (ff_hot) |
-| power_down_dead_crystal (own), stopped by the timer with the crystal cut off | ≤ 2 uA, tt and ff_hot, both ranges | 0.30 uA | 1.14 uA (ff_hot, range 0) |
-| squarer_start | ≤ 2 us | 1.017 us | 1.019 us (ss_hot) |
-| squarer_start_mismatch (own) | ≤ 2 us, 20 samples at tt | 1.0173 us to 1.0176 us | tt only |
+| wake | ≤ 5% | 0.13% | 0.24% (ss_cold) |
+| bias_start | ≤ 5% | 1.36% | 1.36% (tt) |
+| power_down | ≤ 2 uA | 0.026 uA | 0.76 uA (ff_hot) |
+| power_down_dead_crystal (own), stopped by the timer with the crystal cut off | ≤ 2 uA, tt and ff_hot, both ranges | 0.025 uA | 0.74 uA (ff_hot, range 0) |
+| squarer_start, from enable, with on3 after the longest fb | ≤ 2 us | 1.817 us | 1.819 us (ss_hot) |
+| squarer_start_mismatch (own) | ≤ 2 us, 20 samples at tt | 1.8173 us to 1.8176 us | tt only |
 | qualify | 1024 to 1028 cycles, tt | 1027 | tt only |
 | glitch_free | 0 pulses, tt | 0 | tt only |
 | disable_glitches (own) | 0 pulses, tt and ff_hot, both ranges | 0 | 0 at every corner and range |
+| restart (own), xi's mean 2 us after a 10 ns low pulse on en, crystal ringing | ≤ 5% | 0.95% | 2.16% (ss_cold) |
+| restart_long (own), stops of 400 ns and 5 us | ≤ 5%, ss_cold and ff_hot | | 2.84% (ss_cold, 5 us) |
+| restart_time (own), on's rise after en's return or on's fall | ≤ 200 ns | 17.7 ns | 32.5 ns (ss_hot) |
 | grow_glitches (own) | 0 pulses, tt | 0 and 0 (τ = 13 us, 21 us) | tt only |
 | grow_duty_min, grow_duty_max (own) | 45% to 55%, tt | 49.68% to 50.90% | tt only |
 | grow_amplitude (own) | ≥ 25 mV, tt | 35.4 mV and 35.3 mV (τ = 13 us, 21 us) | tt only |
@@ -116,11 +127,12 @@ The rows of range 1 are the project's own, with the specification's limits at 25
 | rneg_pads (own), 2 pF more at each pin, range 1 | ≤ −400 Ω | −1465 Ω | −1185 Ω (ff_cold) |
 | xo_bias_range1, xo's bias against range 0's | ≤ 50 mV | 0 mV | 0 mV (to 1 uV) |
 | parasitic_range1, 15 MHz to 1 GHz, extracted core | ≤ −6 dB | −21.3 dB at 268 MHz | −18.1 dB at 306 MHz (ff_cold) |
-| duty_range1 | 45% to 55% | 48.80% | 48.68% (ff_cold) |
+| duty_range1 | 45% to 55% | 48.78% | 48.68% (ff_cold) |
 | clock_range1 | 24.975 MHz to 25.025 MHz | 25.001 MHz | 25.001 MHz |
 | power_range1 | ≤ 3 mW at tt | 1.09 mW | (1.68 mW at ff_hot, not a row) |
-| wake_range1 | ≤ 5% | 0.09% | 0.17% (ff_hot) |
-| power_down_range1 | ≤ 2 uA | 0.014 uA | 0.65 uA (ff_hot) |
+| wake_range1 | ≤ 5% | 0.33% | 1.48% (ss_cold) |
+| power_down_range1 | ≤ 2 uA | 0.027 uA | 0.76 uA (ff_hot) |
+| restart_range1 (own), 10 ns low pulse on en | ≤ 5%, ss_cold and ff_hot | | 4.15% (ff_hot) |
 | model_agreement_range1 | ≤ 10% | 0.3% | 1.5% (ff_cold) |
 | enable_to_clock_range1 (model) | ≤ 1000 us | 237.6 us | 323.4 us (ff_cold) |
 | leeson at range 1 (model, an estimate, printed) | | −88.4 dBc/Hz | −86.1 dBc/Hz (ff_hot) |
@@ -128,8 +140,12 @@ The rows of range 1 are the project's own, with the specification's limits at 25
 The drawn core passes DRC with zero errors and LVS with a match in the same run. The project's
 own measure of LU.b and the wide-metal spacing (`make rules`) found no violation.
 
-bias_start has the thinnest margin of the rows. At ss_cold the bias current is 3.49% from its
-final value 1 us after `en` rises, against the limit of 5%.
+restart_range1 has the thinnest margin of the rows: at ff_hot, range 1, xi's mean 2 us after a
+10 ns stop is 4.15% from its operating point, against 5%. After fb ends, xi drifts through RB,
+at about 9 mV/us, toward its mean in oscillation, which the amplifier's large swing sets away
+from the operating point (9% below it and still falling after 10 us at tt, range 0, in a copy of
+the disable deck with en held high, run by hand). squarer_start follows the fast-bias pulse, since the squarer is
+released when fb ends, and reads 1.82 us against 2 us.
 
 The rows of the shortest bench of each block were also run at the crossings of the supply,
 temperature and passive-corner ranges, and those that range 1 changes at range 1
@@ -152,17 +168,19 @@ at range 1:
 | Bias supply current | 0.05 mA | 0.064 mA | 0.039 mA (ss_cold) to 0.098 mA (ff_hot) |
 | Squarer supply current | 0.15 mA | 0.050 mA | 0.022 mA (ss_cold) to 0.097 mA (ff_cold) |
 | Ripple of the bias current at the crystal's frequency | no budget | 6.9% (9.0%) | 1.9% to 7.7% (3.3% to 10.4%) |
-| fb pulse | 400 ns to 1 us | 616 ns | 491 ns (ff_cold) to 765 ns (ss_cold) |
+| fb pulse | 400 ns to 1 us | 1468 ns | 1198 ns (ff_cold) to 1748 ns (ss_hot) |
 | Switch of C1b, range 1 | ≤ 50 Ω at ss_cold | 29.8 Ω | 33.5 Ω at ss_cold, 40.8 Ω at ss_hot |
 | Switch of C2b, range 1 | ≤ 100 Ω at ss_cold | 59.6 Ω | 66.9 Ω at ss_cold, 81.6 Ω at ss_hot |
 | hipxo_cload at xi, range 0 (range 1) | 24 pF (36 pF), off units ≤ 0.5 pF | 24.18 pF (36.06 pF) | cap_cmim ±10% at the corners |
 | hipxo_cload at xo, range 0 (range 1) | 12 pF (18 pF), off units ≤ 0.3 pF | 12.10 pF (18.03 pF) | cap_cmim ±10% at the corners |
 | Off plates, range 0 (switch junctions reverse biased) | above vss | 205 mV to 946 mV | lowest 151 mV (ss_hot), highest 1090 mV (ff_hot) |
 
-Two budgets are missed, and neither is a row of the specification. The stage-3 output resistance
+Three budgets are missed, and none is a row of the specification. The stage-3 output resistance
 is under 3 kΩ at tt, ff_cold and ff_hot, where rneg still keeps more than 590 Ω of margin. The
 drive level exceeds 300 uW at ff_hot at both ranges, because nothing in the amplifier limits the
-amplitude (see the Crystal section).
+amplitude (see the Crystal section). The fb pulse lasts 1.2 us to 1.75 us against the plan's 400
+ns to 1 us, since it now sets xi's mean through 7.8 kΩ against a crystal that may still ring
+(see "Restart after a short stop lost xi's bias" in doc/failures.rst).
 
 The model (hipxo/model.py, run by the model bench at every corner and both ranges) reduces the
 drawn core to the TICF's equations with the admittances of its stages, of RF and CF and of its
@@ -198,8 +216,8 @@ cell models, whose timing paths Icarus skips, so the gate-level run has no delay
 The pending list holds the stretch row leeson, printed and not met; the CI's CPU time, which is
 over 120 core-minutes; a tool row (the kit's KLayout deck does not flag two wide
 Metal2 to Metal5 lines 0.21 um to 0.24 um apart, so the project's rule script measures that
-spacing on the core); and the blocks still to be drawn and the macro still to be assembled,
-whose limits are locked.
+spacing on the core); the counting, squarer and grow rows, which run at 50 MHz alone; and the
+blocks still to be drawn and the macro still to be assembled, whose limits are locked.
 
 ## Use
 
@@ -232,6 +250,8 @@ The tests, as `.ci/run` calls them:
 | `make duty-mismatch` | the duty bench with 20 mismatch samples at each of the five corners and both ranges (200 runs), log in runs/ |
 | `make pad-sweep` | the rneg bench with 0 pF to 8 pF of pad capacitance at each pin, both ranges, log in runs/ |
 | `make crossings` | the shortest bench of each block at the crossings of the ranges, and those that range 1 changes at range 1, log in runs/ |
+| `make c0-sweep` | the rneg bench at ff_cold against the crystal's C0 from 1 pF to 6 pF, both ranges, log in runs/ |
+| `make restart-long` | the restart bench at tt after stops of 20 us and 200 us at range 0 and of 20 us and 600 us at range 1 (about an hour), log in runs/ |
 
 `.ci/run` prints both verdicts, the pending list, its time, and the ngspice CPU time of the run
 in all and of each bench. The clean-clone CIs of 9e0a56f, 37ea76e, a6d60ad and 48723e9, with
@@ -260,7 +280,7 @@ so.
 | scripts/ | logic views, finger merging, the rule check, the layout picture, the flow report and the datasheet generator |
 | signoff/ | both sign-off configurations, the locked limits and the pending list |
 | crossings/ | the configuration of the crossing runs |
-| runs/ | logs of the runs kept outside CI (mismatch at the corners, crossings) |
+| runs/ | logs of the runs kept outside CI (mismatch at the corners, pads, C0, long restarts, crossings) |
 | tests/ | pytest tests, their own decks and rule cases in tests/cases/, planted faults in tests/faults/ |
 | mk/ | make rules of the logic, the layout, the rule check, the flow and the datasheet |
 | doc/ | datasheet, design review, design failures, the layout picture and the datasheet's plots |
