@@ -99,7 +99,7 @@ Operating conditions
      - see "Pad capacitance"
    * - Crystal shunt capacitance C0
      - up to 2.5 pF (range 0), 3.5 pF (range 1)
-     - rneg at −400 Ω or below at ff_cold, the plot of rneg against C0
+     - rneg at −400 Ω or below at ff_cold (make c0-sweep, runs/c0-sweep.log)
 
 The characteristics below were simulated with two bench crystals, each with Rm = 80 Ω and a
 25 nH lead: at range 0, Cm = 3 fF, Lm = 3.377 mH and C0 = 1.5 pF, whose series resonance is
@@ -120,7 +120,7 @@ The resistor sets only xi's mean: the current of a crystal that is still ringing
 When fb ends, the self-bias resistor RB holds the bias and the squarer starts. From rest, the
 crystal then grows from its thermal motion with a time constant of 2·Lm/(\|Rneg\| − Rm). The
 squarer gives no edge below its threshold at xi, so the counter starts only on an oscillation
-that has grown past that level. In the CI of {CI}, fb lasted 1.20 us (ff_cold) to 1.75 us
+that has grown past that level. In the CI of 123d277, fb lasted 1.20 us (ff_cold) to 1.75 us
 (ss_hot), and in the CI of 9e0a56f the time constant was 5.7 us at tt and the threshold 37 mV
 to 40 mV (model bench). After 1024 counted rising edges of ``clk_raw`` and its synchroniser,
 ``release`` rises and the clock gate passes whole pulses to ``clk``.
@@ -151,22 +151,22 @@ xi's mean 2 us after ``en`` returns lies within the wake row's 5% of its operati
      - 0
      - 77 ns (ff_cold) to 103 ns (ss_hot)
      - 0.2% to 2.2% (ss_cold)
-     - CI of {CI}, five corners
+     - CI of 123d277, five corners
    * - 10 ns
      - 1
      - 125 ns (ff_hot), 141 ns (ss_cold)
      - 4.2% (ff_hot), 1.9% (ss_cold)
-     - CI of {CI}
+     - CI of 123d277
    * - 400 ns
      - 0
      - as ``en`` returns
      - 1.1% (ff_hot), 2.2% (ss_cold)
-     - CI of {CI}
+     - CI of 123d277
    * - 5 us
      - 0
      - as ``en`` returns
      - 1.0% (ff_hot), 2.8% (ss_cold)
-     - CI of {CI}
+     - CI of 123d277
    * - 20 us
      - 0
      - as ``en`` returns
@@ -223,7 +223,9 @@ from:
 Notes on the figures
 --------------------
 
-The figures in these notes come from the clean-clone CI of {CI}. The tables above name the
+The figures in these notes come from the clean-clone CI of 123d277. The characteristics table and
+the plots above still come from the CI of 8568533, before the restart was built, because the
+mismatch run that the generator needs lost two samples on the new tree (see the pending list). The tables above name the
 run that they come from.
 
 The model's negative resistance at the crystal's frequency is that of the TICF's equations with
@@ -268,7 +270,7 @@ Pad capacitance
 
 Pads and ESD devices at xi and xo add to C1 and C2. The rneg_pads row holds the negative
 resistance with 2 pF more from each pin to vss at every corner and both ranges (−1022 Ω at
-ss_cold, range 0, at worst, CI of {CI}), and ``make pad-sweep`` ran 0 pF to 8 pF (runs/pad-sweep.log, on the
+ss_cold, range 0, at worst, CI of 123d277), and ``make pad-sweep`` ran 0 pF to 8 pF (runs/pad-sweep.log, on the
 tree of 2cfa3f7):
 
 .. list-table::

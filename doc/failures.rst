@@ -541,3 +541,12 @@ Long restart runs stopped by the bench's time-out
    microsecond of stop at the 0.5 ns ceiling). The bench's time-out is now 180 minutes, and the
    target runs the two stops that the ring-down asks for at each range, 200 us at range 0 and
    600 us at range 1, beside 20 us at both.
+
+Two mismatch samples stopped on the tree of the restart
+   make duty-mismatch on the tree of 7eb56f2 ran 198 of its 200 samples to the end, with duty from
+   48.45% to 50.98%. Two stopped on a time step too small during the 215 periods: ff_cold, range 0,
+   sample 12 at 3.61 us, at the clock gate's output gclk, and ss_cold, range 1, sample 18 at
+   5.77 us, with no node named. Both are the failure of the clock gate's few-fF nodes met before
+   (see the two notes on the duty bench's tolerances), now at other samples, since the fast bias's
+   changes moved every time point. They stay as misses in runs/duty-mismatch.log, and the
+   datasheet generator, which needs every sample, was not rerun on it.

@@ -47,7 +47,7 @@ fundamental crystal with C0 = 1.5 pF and a load of 8 pF (C1 24 pF and C2 12 pF i
 `range` 1 it is a 25 MHz crystal with Cm = 4 fF, C0 = 2 pF and a load of 12 pF (C1 36 pF and
 C2 18 pF); crystals from 24 MHz to 27 MHz fit that range. The amplifier does not limit the
 amplitude, so the crystal sees the drive power in Rm of the table below (duty bench, settled
-amplitude, clean-clone CI of {CI}). xo swings from rail to rail at both ranges. The crystal
+amplitude, clean-clone CI of 123d277). xo swings from rail to rail at both ranges. The crystal
 must therefore be rated for a drive level of at least 360 uW at range 0 and 330 uW at range 1,
 more than many small crystals allow and more than the 300 uW budget of the plan.
 
@@ -74,7 +74,7 @@ pulling in the CI of 2cfa3f7), so the crystal's load must be specified with the 
 
 ## Results
 
-The figures below come from `bash .ci/run` on a clean clone of commit {CI} (2026-12-26),
+The figures below come from `bash .ci/run` on a clean clone of commit 123d277 (2026-12-26),
 unless a row names another run. It ran `signoff run signoff/hipxo.toml`, in which the core is
 simulated from its extraction with the fingers merged and the other blocks from their
 schematics with junction areas and estimated wire loads, and `signoff run
@@ -91,7 +91,7 @@ made from a sign-off run by `make datasheet`.
 | parasitic, extracted core | ≤ −6 dB | −16.2 dB at 225 MHz | −13.2 dB at 260 MHz (ff_cold) |
 | duty | 45% to 55% | 49.58% | 49.28% (ff_cold), 50.45% (ss_cold) |
 | duty_mismatch | 45% to 55%, 20 samples at tt | 49.15% to 49.83% | tt only |
-| duty under mismatch at every corner and range (own, runs/duty-mismatch.log from `make duty-mismatch` on the tree of a74f007) | 45% to 55%, 20 samples a corner and range | 49.33% to 50.05% (range 0), 48.63% to 49.12% (range 1) | 48.55% (ff_cold, range 1) to 51.24% (ss_cold, range 0) |
+| duty under mismatch at every corner and range (own, runs/duty-mismatch.log from `make duty-mismatch` on the tree of 7eb56f2; two of the 200 runs stopped on a time step too small, ss_cold range 1 sample 18 and ff_cold range 0 sample 12) | 45% to 55%, 20 samples a corner and range | 49.15% to 49.83% (range 0), 48.51% to 49.02% (range 1) | 48.45% (ff_cold, range 1) to 50.98% (ss_cold, range 0), 198 samples |
 | clock | 49.95 MHz to 50.05 MHz | 49.990 MHz | 49.988 MHz (ss_cold) |
 | power | ≤ 3 mW at tt | 1.29 mW | (2.09 mW at ff_hot, not a row) |
 | wake | ≤ 5% | 0.13% | 0.24% (ss_cold) |
@@ -264,8 +264,9 @@ clean-clone CI of 8568533 took 24 minutes and 126.7 core-minutes: duty 64.3, gro
 disable 8.3, squarer 6.5, stop_dead 3.3, wake 3.1, model 2.9, and 3.4 for loop, rneg, idle, the
 core's configuration and the faults. A second clean-clone CI with the same benches, of 1c1269c,
 took 26 minutes and 140.3 core-minutes (duty 73.5), so the same runs vary by about 10% from one
-CI to the next. The limit of 120 core-minutes set for CI is not met, and the pending list says
-so.
+CI to the next. With the restart rows, the clean-clone CI of 123d277 took 31 minutes and
+177.7 core-minutes: duty 97.1, grow 22.8, restart 15.8, run 15.6, disable 7.6, squarer 5.2, wake 3.5, stop_dead 3.4, model 3.0, and 3.6 for loop, rneg, idle, the core's configuration and the faults; the last runs of make duty-mismatch shared the machine during its first minutes, when the duty runs ran. The limit of 120 core-minutes set for CI is not met, and the
+pending list says so.
 
 ## Layout of the repository
 
