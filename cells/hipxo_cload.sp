@@ -51,7 +51,7 @@ xnc2 nc on vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u p
 * off plates held at mid-supply from their own divider, never from a pin, so that an off
 * plate swinging with xo stays clear of the switch junction and of vdd. The divider is cut
 * in range 1, where the switches hold the plates, and in power-down.
-xpm top cut vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ divider's switch
+xpm top cut vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum device; the divider draws only 0.37 ua, so its switch needs no width
 
 xrt top mid vss rhigh w=0.5u l=1000u b=0 $ 2.7 m, 0.37 ua at ff_hot
 xrm mid vss vss rhigh w=0.5u l=1000u b=0 $ as xrt; 0.9 m source, which the switches' 65 na off-current at ff_hot pulls down by 60 mv

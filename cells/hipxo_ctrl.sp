@@ -80,7 +80,7 @@ xcf tf vss cap_cmim w=58.3u l=58.3u $ fb timer capacitor, 5.1 pf: fb lasts 1.2 u
 xpw1 primedb tf vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 6.7 times its nmos, puts the threshold high
 xnw1 primedb tf vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ narrow, puts the threshold high
 xpw2 primed primedb vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weak, with xcp delays the restart by 10 ns to 30 ns
-xcp primed vss cap_cmim w=8u l=8u $ 96 ff
+xcp primed vss cap_cmim w=8u l=8u $ 96 ff, which xpw2's few ua charge in 10 ns to 30 ns, several times the 4 um precharge of tf
 xnw2 primed primedb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum logic device, short channel for low leakage
 
 * fast-bias threshold

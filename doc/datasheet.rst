@@ -112,7 +112,7 @@ Operation
 While ``en`` is low, every block is off, pbias sits at vdd and the counter is reset. Two long,
 weak NMOS pull xi and xo toward vss, slowly, so that a stop of a few microseconds keeps most of
 the pins' charge. With the crystal ringing, xi's mean falls with a time constant of about 30 us
-at tt (runs/restart-long.log). The supply current is leakage only.
+at tt (read from the waveform of the 200 us stop of make restart-long on the tree of 7eb56f2). The supply current is leakage only.
 
 When ``en`` rises, the constant-gm reference starts and the fast-bias pulse (fb) ties xi to a
 replica of the amplifier's trip point through 7.8 kΩ of rppd, while the whole amplifier runs.
