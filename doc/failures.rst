@@ -550,3 +550,14 @@ Two mismatch samples stopped on the tree of the restart
    (see the two notes on the duty bench's tolerances), now at other samples, since the fast bias's
    changes moved every time point. They stay as misses in runs/duty-mismatch.log, and the
    datasheet generator, which needs every sample, was not rerun on it.
+
+Squarer bench modelled the old fast-bias pulse
+   The squarer bench released on3 1 us after enable, the latest end of fb that the plan allowed.
+   With fb now lasting up to 1.75 us (ss_hot), the squarer in the macro starts later than the
+   bench showed, so squarer_start read 1.02 us where the macro gives 1.82 us. The bench now
+   releases on3 1.8 us after enable, and squarer_start reads 1.817 us to 1.819 us against 2 us.
+
+C0 sweep ran at two pad capacitances
+   The first make c0-sweep also ran every point with 2 pF of pad capacitance, because the
+   rneg_pads row brings cpad=2e-12 with it, and the datasheet's reader refused the log. The
+   target now sets cpad=0, and the reader refuses a log with pad capacitance.
