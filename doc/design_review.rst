@@ -338,8 +338,8 @@ bench or row that covers it.
      - moderate
      - The duty bench runs at trtol 3 at range 0, which saves about 27% a run there; range 1
        keeps trtol 1, since trtol 3 stopped two mismatch samples (doc/failures.rst). .ci/run
-       prints each bench's core-minutes. The clean-clone CI of 123d277 took 177.7 core-minutes, the
-       restart rows 15.8 of them. Not met.
+       prints each bench's core-minutes. The clean-clone CI of de8560f took 148.8 core-minutes, the
+       restart rows 15.1 of them. Not met.
      - the per-bench table of .ci/run; ci_cpu_time in the pending list
    * - R17
      - The model settles at 229 mV (range 0) and 247 mV (range 1) on xi, against 263 mV and

@@ -264,8 +264,8 @@ clean-clone CI of 8568533 took 24 minutes and 126.7 core-minutes: duty 64.3, gro
 disable 8.3, squarer 6.5, stop_dead 3.3, wake 3.1, model 2.9, and 3.4 for loop, rneg, idle, the
 core's configuration and the faults. A second clean-clone CI with the same benches, of 1c1269c,
 took 26 minutes and 140.3 core-minutes (duty 73.5), so the same runs vary by about 10% from one
-CI to the next. With the restart rows, the clean-clone CI of 123d277 took 31 minutes and
-177.7 core-minutes: duty 97.1, grow 22.8, restart 15.8, run 15.6, disable 7.6, squarer 5.2, wake 3.5, stop_dead 3.4, model 3.0, and 3.6 for loop, rneg, idle, the core's configuration and the faults; the last runs of make duty-mismatch shared the machine during its first minutes, when the duty runs ran. The limit of 120 core-minutes set for CI is not met, and the
+CI to the next. With the restart rows, the clean-clone CI of de8560f, alone on the machine, took 26 minutes and
+148.8 core-minutes: duty 72.3, grow 21.4, restart 15.1, run 14.5, disable 6.8, squarer 5.2, wake 3.9, stop_dead 3.4, model 3.0, and 3.2 for loop, rneg, idle, the core's configuration and the faults. The limit of 120 core-minutes set for CI is not met, and the
 pending list says so.
 
 ## Layout of the repository
