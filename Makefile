@@ -9,7 +9,8 @@ JOBS ?= $(shell nproc)
 
 .PHONY: all setup build signoff test bench duty-mismatch pad-sweep c0-sweep restart-long crossings clean
 
-# the main job: logic views and the core's layout, then the whole sign-off of both configurations
+# the main job: logic views and every block's layout and extraction, then the whole sign-off of
+# every configuration
 all: build signoff
 
 setup: $(VENV)/.done
@@ -23,7 +24,9 @@ build: setup logic layout extract
 
 signoff: build
 	signoff run $(CONFIG)
-	signoff run signoff/hipxo_core.toml
+	for config in $(filter-out %.limits.toml $(CONFIG),$(wildcard signoff/*.toml)); do \
+	  signoff run $$config || exit 1; \
+	done
 
 test: setup
 	$(PYTHON) -m pytest -q tests

@@ -33,10 +33,6 @@ xc2bb xo p2 cap_cmim w=36.5u l=36.5u $ 2 pf unit
 xc2bc xo p2 cap_cmim w=36.5u l=36.5u $ 2 pf unit
 xs2 p2 sw vss vss sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u $ 67 ohm at ss_cold, 82 at ss_hot
 
-* bottom plates and switch drains, estimated
-xwp1 p1 vss cparasitic c=80f
-xwp2 p2 vss cparasitic c=40f
-
 * switch gates from range
 xpi rangeb range vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ local inverter
 xni rangeb range vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ local inverter

@@ -51,6 +51,11 @@ def subcircuit(path, name):
     raise MeasurementError(f"{path} holds no subcircuit {name}")
 
 
+def has_subcircuit(path, name):
+    """True when the netlist defines subcircuit name."""
+    return any(line.split()[:2] == [".subckt", name.lower()] for line in map(str.lower, logical_lines(path)))
+
+
 def is_extracted(path, name):
     """True when the comment lines right above subcircuit name say that it was extracted."""
     path = Path(path)

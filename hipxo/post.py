@@ -84,10 +84,12 @@ def rneg():
     for name, current in (("c1_load_pf", "i(vxic)"), ("c2_load_pf", "i(vxoc)")):
         show(name, -measure.value_at(freq, v(ac, current), f_crystal).imag / w * 1e12)
 
-    # xi-to-xo capacitance of the drawn core, which adds to the crystal's c0
+    # xi-to-xo capacitance of the drawn blocks on both pins, which adds to the crystal's c0
     cells = run_folder() / "cells.spice"
-    if extracted.is_extracted(cells, "hipxo_core"):
-        show("xi_xo_ff", extracted.capacitance(cells, "xi", "xo", "hipxo_core") * 1e15)
+    drawn = [name for name in ("hipxo_core", "hipxo_cload", "hipxo_fastbias")
+             if extracted.has_subcircuit(cells, name) and extracted.is_extracted(cells, name)]
+    if drawn:
+        show("xi_xo_ff", sum(extracted.capacitance(cells, "xi", "xo", name) for name in drawn) * 1e15)
 
 
 def variant(deck, params):

@@ -1,30 +1,45 @@
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-CORE_GDS := build/gds/hipxo_core.gds
+
+# every drawn block has its script in layout/; draw.tcl holds the primitives that they share
+LAYOUT_CELLS := $(filter-out draw,$(basename $(notdir $(wildcard layout/*.tcl))))
+LAYOUT_GDS := $(LAYOUT_CELLS:%=build/gds/%.gds)
 
 .PHONY: layout layout-png
 
-layout: $(CORE_GDS)
+layout: $(LAYOUT_GDS)
 
 # Magic ends with status 0 after a script error, so its log is searched for one
-$(CORE_GDS): layout/hipxo_core.tcl
+build/gds/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p $(@D)
 	rm -f $@
-	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/hipxo_core.tcl < /dev/null > hipxo_core.log 2>&1
-	@if grep -i "error" $(@D)/hipxo_core.log; then rm -f $@; exit 1; fi
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl < /dev/null > $*.log 2>&1
+	@if grep -i "error" $(@D)/$*.log; then rm -f $@; exit 1; fi
 	@test -s $@
 
-# the picture in doc/ is generated, by KLayout's Python module
-layout-png: $(CORE_GDS)
+# the pictures in doc/ are generated, by KLayout's Python module; the blocks' picture places
+# them left to right in the order of the macro's signal path
+BLOCKS_ORDER := hipxo_core hipxo_cload hipxo_fastbias hipxo_bias hipxo_squarer hipxo_ctrl
+comma := ,
+empty :=
+space := $(empty) $(empty)
+layout-png: $(LAYOUT_GDS)
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE, a Python with the klayout module, is not set"; exit 1; }
-	$(PYTHON_EXE) scripts/layout_png.py $(CORE_GDS) doc/hipxo_core_layout.png
+	$(PYTHON_EXE) scripts/layout_png.py build/gds/hipxo_core.gds doc/hipxo_core_layout.png
+	$(PYTHON_EXE) scripts/layout_png.py $(subst $(space),$(comma),$(BLOCKS_ORDER:%=build/gds/%.gds)) \
+	  doc/hipxo_blocks_layout.png 960
 
-# the extraction that the main configuration simulates, with Magic's fingers merged
-EXTRACTED := build/extracted/hipxo_core.spice
-MERGED := build/extracted/hipxo_core_merged.spice
+# the extractions that the main configuration simulates, with Magic's fingers merged
+MERGED := $(LAYOUT_CELLS:%=build/extracted/%_merged.spice)
 
 .PHONY: extract
 extract: $(MERGED)
 
-$(MERGED): $(CORE_GDS) cells/hipxo_core.sp scripts/merge_fingers.py
-	signoff extract signoff/hipxo_core.toml hipxo_core
-	PYTHONPATH=. $(PYTHON) scripts/merge_fingers.py $(EXTRACTED) $@
+# A configuration that simulates the merged file names it in [vars] merged, which is emptied
+# here, since signoff refuses a configuration whose extraction is not there yet. The load
+# capacitors' 112 resistor bodies, nets that only capacitors reach, made the duty bench about
+# three times slower, so they are folded away; the other blocks' cost under 10%.
+FOLD_CELLS := hipxo_cload
+build/extracted/%_merged.spice: build/gds/%.gds cells/%.sp signoff/%.toml scripts/merge_fingers.py
+	signoff extract $$(grep -q '^merged = ' signoff/$*.toml && echo -D merged=) signoff/$*.toml $*
+	PYTHONPATH=. $(PYTHON) scripts/merge_fingers.py build/extracted/$*.spice $@ cells/$*.sp \
+	  $(if $(filter $*,$(FOLD_CELLS)),--fold)

@@ -6,17 +6,30 @@ Fingers with the same model, length, width, gate, bulk and pair of source and dr
 one device, written as the schematic writes it: w the sum, ng the count, and the junction
 areas and perimeters summed on each side. Capacitors, resistors and MIMs pass unchanged.
 
-    python scripts/merge_fingers.py build/extracted/hipxo_core.spice build/extracted/hipxo_core_merged.spice
+Given the schematic, a merged device takes the name of the one schematic MOS with its model,
+gate, bulk, pair of source and drain nets, length and width (within 1%), so that a bench can
+probe it by the name it has in the schematic. Dummies and any device with no such single match
+keep Magic's name.
+
+Magic extracts the body of each resistor segment as a net of its own that only capacitors
+reach, and signoff ties each such net to ground through 1e15 ohm (the kit's resistor models
+carry the body's own capacitance). With --fold each such net is folded away by the star-mesh
+transform, which leaves the capacitance between the remaining nets as it was at every
+frequency. The transform writes a capacitor between every pair of a folded net's neighbours,
+and the capacitors under 1 aF are then dropped, 0.05 fF in all in the load capacitors.
+
+    python scripts/merge_fingers.py build/extracted/hipxo_cload.spice build/extracted/hipxo_cload_merged.spice cells/hipxo_cload.sp --fold
 """
 
 import re
 import sys
-from collections import OrderedDict
+from collections import OrderedDict, defaultdict
 from pathlib import Path
 
-from hipxo.extracted import logical_lines, spice_number
+from hipxo.extracted import logical_lines, spice_number, subcircuit
 
 MOS = {"sg13_lv_nmos", "sg13_lv_pmos"}
+SMALLEST_FOLDED = 1e-18
 
 
 def number(value):
@@ -74,8 +87,93 @@ def merge(lines):
     return merged
 
 
+def signature(words):
+    """Model, gate, bulk, source and drain as a set, length and width of a MOS line, or None."""
+    if not (words[0].lower().startswith("x") and len(words) > 5 and words[5].lower() in MOS):
+        return None
+    values = dict(word.lower().partition("=")[::2] for word in words[6:])
+    width = spice_number(values["w"])
+    drain, gate, source, bulk = (net.lower() for net in words[1:5])
+    return (words[5].lower(), gate, bulk, frozenset((drain, source)), spice_number(values["l"])), width
+
+
+def rename(merged, schematic):
+    """The merged lines, each MOS under the name of its single match in the schematic's lines."""
+    candidates = {}
+    for line in schematic:
+        found = signature(line.split())
+        if found:
+            candidates.setdefault(found[0], []).append((line.split()[0], found[1]))
+    magic_names = {line.split()[0].lower() for line in merged}
+    named, used = [], set()
+    for line in merged:
+        words = line.split()
+        found = signature(words)
+        if found:
+            key, width = found
+            matches = [name for name, w in candidates.get(key, []) if abs(w - width) <= 0.01 * w]
+            if (len(matches) == 1 and matches[0].lower() not in used
+                    and matches[0].lower() not in magic_names):
+                used.add(matches[0].lower())
+                line = " ".join([matches[0]] + words[1:])
+        named.append(line)
+    return named
+
+
+def fold_floating(lines):
+    """The lines with every net that only capacitors reach folded into the capacitors around it."""
+    ports, used, capacitors = set(), set(), []
+    for line in lines:
+        words = line.split()
+        name = words[0].lower()
+        if name == ".subckt":
+            ports.update(word.lower() for word in words[2:])
+        elif name.startswith("c") and len(words) == 4:
+            capacitors.append((words[1].lower(), words[2].lower(), spice_number(words[3])))
+        elif not name.startswith((".", "rfloat")):
+            used.update(word.lower() for word in words[1:] if "=" not in word)
+    floating = {net for first, second, _ in capacitors for net in (first, second)} - used - ports
+    if not floating:
+        return lines
+
+    between = defaultdict(lambda: defaultdict(float))
+    for first, second, value in capacitors:
+        if first != second:
+            between[first][second] += value
+            between[second][first] += value
+    for net in sorted(floating):
+        around = between.pop(net, {})
+        total = sum(around.values())
+        for other in around:
+            del between[other][net]
+        others = sorted(around)
+        for i, first in enumerate(others):
+            for second in others[i + 1:]:
+                value = around[first] * around[second] / total
+                between[first][second] += value
+                between[second][first] += value
+
+    kept = []
+    for line in lines:
+        words = line.split()
+        name = words[0].lower()
+        if name.startswith("c") and len(words) == 4 or name.startswith("rfloat"):
+            continue
+        if name == ".ends":
+            count = 0
+            for first in sorted(between):
+                for second in sorted(between[first]):
+                    if first < second and between[first][second] >= SMALLEST_FOLDED:
+                        kept.append(f"Cf{count} {first} {second} {between[first][second]:.6g}")
+                        count += 1
+        kept.append(line)
+    return kept
+
+
 def main(argv):
-    if len(argv) != 3:
+    fold = "--fold" in argv[1:]
+    argv = [word for word in argv if word != "--fold"]
+    if len(argv) not in (3, 4):
         print(__doc__.strip().splitlines()[-1], file=sys.stderr)
         return 2
     source, target = Path(argv[1]), Path(argv[2])
@@ -83,9 +181,15 @@ def main(argv):
     if not any(line.lower().startswith(".subckt") for line in lines):
         raise SystemExit(f"error: {source} holds no subcircuit")
     merged = merge(lines)
+    if fold:
+        merged = fold_floating(merged)
+    cell = next(line.split()[1] for line in lines if line.lower().startswith(".subckt"))
+    if len(argv) == 4:
+        body, _ = subcircuit(argv[3], cell)
+        merged = rename(merged, body)
     before = sum(1 for line in lines if re.search(r"\bsg13_lv_[np]mos\b", line))
     after = sum(1 for line in merged if re.search(r"\bsg13_lv_[np]mos\b", line))
-    header = (f"* hipxo_core, extracted by Magic; generated by scripts/merge_fingers.py from "
+    header = (f"* {cell}, extracted by Magic; generated by scripts/merge_fingers.py from "
               f"{source.name}, {before} MOS fingers merged into {after} devices\n")
     target.write_text(header + "\n".join(merged) + "\n")
     print(f"{target}: {before} MOS fingers merged into {after} devices")

@@ -1,6 +1,6 @@
 import pytest
 
-from hipxo.extracted import capacitance, is_extracted
+from hipxo.extracted import capacitance, has_subcircuit, is_extracted
 from hipxo.measure import MeasurementError
 
 NETLIST = """* core, extracted by Magic
@@ -36,6 +36,11 @@ def test_sum_in_both_orders(netlist):
 def test_extracted_subcircuit(netlist):
     assert is_extracted(netlist, "core")
     assert not is_extracted(netlist, "other")
+
+
+def test_subcircuit_present(netlist):
+    assert has_subcircuit(netlist, "core") and has_subcircuit(netlist, "OTHER")
+    assert not has_subcircuit(netlist, "absent")
 
 
 def test_missing_file_or_net(netlist, tmp_path):

@@ -7,7 +7,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
-from merge_fingers import merge  # noqa: E402
+from merge_fingers import fold_floating, merge, rename  # noqa: E402
 
 FINGERS = [
     ".subckt core d g s b",
@@ -49,3 +49,49 @@ def test_missing_file_fails(tmp_path):
                             cwd=ROOT, capture_output=True, text=True, env={"PYTHONPATH": str(ROOT)})
     assert result.returncode != 0
     assert not (tmp_path / "out.spice").exists()
+
+
+SCHEMATIC = [
+    "xmn2 d g s b sg13_lv_nmos w=10u l=0.65u ng=2 as=3p ad=3p ps=12u pd=12u",
+    "xmn3 d g s b sg13_lv_nmos w=5u l=0.5u ng=1 as=1p ad=1p ps=6u pd=6u",
+    "xmn4 d g s b sg13_lv_nmos w=5u l=0.5u ng=1 as=1p ad=1p ps=6u pd=6u",
+]
+
+
+def test_merged_device_takes_its_schematic_name():
+    named = [line.split()[0] for line in rename(merge(FINGERS), SCHEMATIC) if "sg13_lv_nmos" in line]
+    assert named[0] == "xmn2"
+
+
+def test_two_schematic_matches_keep_magic_name():
+    # xmn3 and xmn4 are alike, so the 0.5 um device can't be told apart and keeps X3
+    named = [line.split()[0] for line in rename(merge(FINGERS), SCHEMATIC) if "sg13_lv_nmos" in line]
+    assert named[1] == "X3"
+
+
+BODY = [
+    ".subckt load a b",
+    "X0 a m vss rhigh l=25u w=0.5u",
+    "Cw0 body a 2f",
+    "Cw1 body b 3f",
+    "Cw2 a b 1f",
+    "Cw3 m vss 1e-19",
+    "Rfloat0 body 0 1e15",
+    ".ends",
+]
+
+
+def test_floating_net_folded_into_its_neighbours():
+    folded = fold_floating(BODY)
+    assert not any("body" in line for line in folded)
+    capacitors = {tuple(line.split()[1:3]): float(line.split()[3]) for line in folded if line.startswith("C")}
+    # 1 fF already there, and 2 fF in series with 3 fF through the body
+    assert capacitors[("a", "b")] == pytest.approx(1e-15 + 1.2e-15)
+    # a capacitor under 1 aF is dropped
+    assert ("m", "vss") not in capacitors
+    assert folded[-1] == ".ends"
+
+
+def test_nothing_floating_leaves_lines_alone():
+    lines = [line for line in BODY if "body" not in line]
+    assert fold_floating(lines) == lines
