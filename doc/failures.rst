@@ -561,3 +561,74 @@ C0 sweep ran at two pad capacitances
    The first make c0-sweep also ran every point with 2 pF of pad capacitance, because the
    rneg_pads row brings cpad=2e-12 with it, and the datasheet's reader refused the log. The
    target now sets cpad=0, and the reader refuses a log with pad capacitance.
+
+Kit generator's gate contact on long narrow devices
+   For a MOS of 0.15 um width and a long gate (the control's restart-delay PMOS of 1 um, the
+   bias's start-up pull-up of 20 um, the fast bias's pin pull-downs of 50 um), the kit's generator
+   runs the gate contact along the whole gate, and its end comes 0.09 um to 0.15 um from the
+   narrow source and drain pads (M1.b). The control draws that device's gate contact itself, and
+   the bias and the fast bias call the generator with the contact shortened (polycov 80 and 90).
+   Their pads are also grown to the minimum Metal1 area (M1.d).
+
+Metal under the minimum area on small devices
+   The generator's source and drain columns on devices of 0.3 um to 0.7 um width, and short
+   Metal2 lanes, fall under the minimum Metal1 and Metal2 areas (M1.d, M2.d of 0.144 um²) where
+   no wire lands on them. The control, squarer and fast bias extend each such column or lane to at
+   least 0.72 um.
+
+Vias and wires too close
+   The switch of C1b had a gate via on each of its two fingers, whose Metal2 pads came 0.11 um
+   apart (M2.b); one via now serves both. A via on the squarer's rhigh guard ring sat 0.11 um from
+   the ring's inner side, and the fast bias's rppd ring tie 0.1 um from the vss trunk (M1.b); both
+   moved. The control's vdd and vss trunks on Metal4 came 0.2 um apart with the primitives'
+   default width of 0.5 um (M4.b), and its Metal4 wires are 0.3 um wide. A via landing in the
+   fast bias had no Metal4 (M4.d) and got a pad.
+
+Wide Metal5 under the load capacitors
+   The vss plane on Metal5 filled the 42 um by 83 um corner of hipxo_cload that holds no MIM,
+   and Metal5 wider than 30 um needs slits (Slt.c.M5). It is drawn as a frame of arms under 30 um
+   wide.
+
+Fast-bias pull-downs drawn mirrored
+   Magic's getcell with a rotation of 90 turns a cell clockwise, and the first draft of
+   hipxo_fastbias placed the pull-downs as if it turned them the other way, so the drain pads and
+   gate strip came out on the wrong sides. It was seen in the GDS before DRC, and the offsets were
+   mended.
+
+xi and xo coupled in the fast bias
+   With xi's and xo's wires running the full height of hipxo_fastbias side by side, the
+   extraction gave 5.4 fF between them, which adds to the crystal's C0. Both pins now leave at
+   the top edge by short wires, and the coupling is 0.49 fF.
+
+Extraction refused before its merged copy existed
+   Each block's configuration simulates the merged extraction, and signoff refuses a
+   configuration whose extracted file is not there, so `make` could not extract a block for the
+   first time. The configurations name the merged file through [vars] merged, and the make rule
+   extracts with that entry emptied.
+
+Benches lost their probes on the extractions
+   Magic names the devices of an extraction X0, X1 and on, so the wake and duty benches' probe of
+   the bias reference's current (xbias.xmp2) and the rneg bench's on-resistance of C1b's and
+   C2b's switches (xcload.xs1, xs2) had no device to read once those blocks were drawn. The
+   finger merging now gives each merged device the name of its one schematic device with the
+   same model, nets, length and width.
+
+Extracted resistors tripled the cost of the transients
+   The first CI with every block extracted (a clean clone of d1cda07, stopped) ran each duty run
+   for about 770 s, against about 145 s with the schematic blocks. Two things in the
+   extractions caused it. Magic extracts the body of each resistor segment as a net that only
+   capacitors reach, which signoff ties to ground through 1e15 Ω (112 in hipxo_cload alone), and
+   each of the blocks' 190 resistor segments is an instance of the kit's resistor model with
+   nodes of its own, so the duty deck had 2163 equations against 1195. Scratch copies of the
+   duty deck at tt cut to 80 periods, run with ngspice's statistics, took 193 s with the bodies
+   folded away against 135 s with the schematic blocks, at the same 8,990 time points. The
+   finger merging now folds the bodies by the star-mesh transform, which keeps the capacitance
+   between the other nets, and writes each chain of segments as one resistor, as LVS merges
+   them. The same copy then took 125 s with 1127 equations. The squarer's bodies are not
+   folded: its folded extraction would hold 78.3 fF of Magic's 158.3 fF, under the half that
+   signoff asks of an extraction of one's own.
+
+rneg post stopped on a configuration without the core
+   The rneg post read the core's xi-to-xo capacitance whenever the netlist held an extraction,
+   and raised when the core was not in it, as in the load capacitors' configuration. It now sums
+   that capacitance over the drawn blocks that hold both pins.

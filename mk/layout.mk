@@ -35,10 +35,11 @@ MERGED := $(LAYOUT_CELLS:%=build/extracted/%_merged.spice)
 extract: $(MERGED)
 
 # A configuration that simulates the merged file names it in [vars] merged, which is emptied
-# here, since signoff refuses a configuration whose extraction is not there yet. The load
-# capacitors' 112 resistor bodies, nets that only capacitors reach, made the duty bench about
-# three times slower, so they are folded away; the other blocks' cost under 10%.
-FOLD_CELLS := hipxo_cload
+# here, since signoff refuses a configuration whose extraction is not there yet. The resistor
+# bodies, nets that only capacitors reach, slow the transients and are folded away, except in
+# the squarer, whose folded extraction would hold under half of Magic's capacitance (78.3 fF of
+# 158.3 fF), which signoff refuses.
+FOLD_CELLS := $(filter-out hipxo_squarer,$(LAYOUT_CELLS))
 build/extracted/%_merged.spice: build/gds/%.gds cells/%.sp signoff/%.toml scripts/merge_fingers.py
 	signoff extract $$(grep -q '^merged = ' signoff/$*.toml && echo -D merged=) signoff/$*.toml $*
 	PYTHONPATH=. $(PYTHON) scripts/merge_fingers.py build/extracted/$*.spice $@ cells/$*.sp \

@@ -18,6 +18,12 @@ transform, which leaves the capacitance between the remaining nets as it was at 
 frequency. The transform writes a capacitor between every pair of a folded net's neighbours,
 and the capacitors under 1 aF are then dropped, 0.05 fF in all in the load capacitors.
 
+A resistor drawn as segments in series is one resistor of the summed length, as LVS merges it,
+since each segment's instance of the kit's resistor model adds nodes of its own, and the
+extracted blocks' 190 segments made every equation of the transients about 80% dearer. Each
+inner joint's capacitors are shared between the two ends in proportion to the resistance on
+either side. The inner contacts' resistance is lost, 0.5% of a 40-segment rhigh.
+
     python scripts/merge_fingers.py build/extracted/hipxo_cload.spice build/extracted/hipxo_cload_merged.spice cells/hipxo_cload.sp --fold
 """
 
@@ -29,6 +35,7 @@ from pathlib import Path
 from hipxo.extracted import logical_lines, spice_number, subcircuit
 
 MOS = {"sg13_lv_nmos", "sg13_lv_pmos"}
+RESISTORS = {"rhigh", "rppd", "rsil"}
 SMALLEST_FOLDED = 1e-18
 
 
@@ -170,6 +177,105 @@ def fold_floating(lines):
     return kept
 
 
+def resistor(words):
+    """Ends, bulk, model, width and length of a kit resistor's line, or None."""
+    if not (words[0].lower().startswith("x") and len(words) > 4 and words[4].lower() in RESISTORS):
+        return None
+    values = dict(word.lower().partition("=")[::2] for word in words[5:])
+    if set(values) - {"w", "l"}:
+        return None
+    return (words[1].lower(), words[2].lower(), words[3].lower(), words[4].lower(),
+            spice_number(values["w"]), spice_number(values["l"]))
+
+
+def join_series(lines):
+    """The lines with every chain of like resistor segments written as one resistor."""
+    ports, terminals, segments = set(), {}, {}
+    for index, line in enumerate(lines):
+        words = line.split()
+        name = words[0].lower()
+        if name == ".subckt":
+            ports.update(word.lower() for word in words[2:])
+            continue
+        if name.startswith((".", "rfloat")) or name.startswith("c") and len(words) == 4:
+            continue
+        found = resistor(words)
+        if found:
+            segments[index] = found
+            nets = found[:2]
+        else:
+            nets = [word.lower() for word in words[1:] if "=" not in word]
+        for net in nets:
+            terminals.setdefault(net, []).append(index)
+
+    # an inner joint reaches exactly two segments of one kind and nothing else
+    def kind(index):
+        first, second, bulk, model, width, _ = segments[index]
+        return bulk, model, round(width * 1e9)
+    joints = {net for net, users in terminals.items()
+              if net not in ports and len(users) == 2 and all(user in segments for user in users)
+              and users[0] != users[1] and kind(users[0]) == kind(users[1])}
+
+    chains, seen = [], set()
+    for start in segments:
+        if start in seen or all(net in joints for net in segments[start][:2]):
+            continue
+        chain, index = [], start
+        end = next(net for net in segments[start][:2] if net not in joints)
+        while True:
+            seen.add(index)
+            first, second = segments[index][:2]
+            far = second if first == end else first
+            chain.append((index, end, far))
+            if far not in joints:
+                break
+            index = next(user for user in terminals[far] if user != index)
+            end = far
+        chains.append(chain)
+
+    shares = {}
+    replaced = {}
+    for chain in chains:
+        if len(chain) == 1:
+            continue
+        total = sum(segments[index][5] for index, _, _ in chain)
+        head, tail = chain[0][1], chain[-1][2]
+        done = 0.0
+        for index, _, far in chain[:-1]:
+            done += segments[index][5]
+            shares[far] = ((head, 1 - done / total), (tail, done / total))
+        first = chain[0][0]
+        words = lines[first].split()
+        _, _, bulk, model, width, _ = segments[first]
+        replaced[first] = f"{words[0]} {head} {tail} {bulk} {model} l={number(total * 1e6)}u w={number(width * 1e6)}u"
+        for index, _, _ in chain[1:]:
+            replaced[index] = None
+
+    joined = []
+    for index, line in enumerate(lines):
+        if index in replaced:
+            if replaced[index]:
+                joined.append(replaced[index])
+            continue
+        words = line.split()
+        if words[0].lower().startswith("c") and len(words) == 4 and words[0].lower() != ".subckt":
+            first, second = words[1].lower(), words[2].lower()
+            if first in shares or second in shares:
+                value = spice_number(words[3])
+                ends_first = shares.get(first, ((first, 1.0),))
+                ends_second = shares.get(second, ((second, 1.0),))
+                count = 0
+                for net_first, part_first in ends_first:
+                    for net_second, part_second in ends_second:
+                        part = value * part_first * part_second
+                        if net_first != net_second and part > 0:
+                            joined.append(f"{words[0]}_{count} {net_first} {net_second} {part:.6g}")
+                            count += 1
+                continue
+        joined.append(line)
+    return joined
+
+
 def main(argv):
     fold = "--fold" in argv[1:]
     argv = [word for word in argv if word != "--fold"]
@@ -183,6 +289,7 @@ def main(argv):
     merged = merge(lines)
     if fold:
         merged = fold_floating(merged)
+    merged = join_series(merged)
     cell = next(line.split()[1] for line in lines if line.lower().startswith(".subckt"))
     if len(argv) == 4:
         body, _ = subcircuit(argv[3], cell)

@@ -7,7 +7,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
-from merge_fingers import fold_floating, merge, rename  # noqa: E402
+from merge_fingers import fold_floating, join_series, merge, rename  # noqa: E402
 
 FINGERS = [
     ".subckt core d g s b",
@@ -95,3 +95,31 @@ def test_floating_net_folded_into_its_neighbours():
 def test_nothing_floating_leaves_lines_alone():
     lines = [line for line in BODY if "body" not in line]
     assert fold_floating(lines) == lines
+
+
+CHAIN = [
+    ".subckt timer t vss",
+    "X0 t j1 vss rhigh l=10u w=0.5u",
+    "X1 j2 j1 vss rhigh l=10u w=0.5u",
+    "X2 j2 e vss rhigh l=20u w=0.5u",
+    "X3 e vss vss rppd l=5u w=0.5u",
+    "X4 e g vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2u pd=2u",
+    "Cw0 j2 vss 4f",
+    ".ends",
+]
+
+
+def test_segments_in_series_become_one_resistor():
+    joined = join_series(CHAIN)
+    resistors = [line for line in joined if " rhigh " in line or " rppd " in line]
+    assert resistors[0] == "X0 t e vss rhigh l=40u w=0.5u"
+    # the rppd segment is of another kind, so e stays a joint between two resistors
+    assert resistors[1] == "X3 e vss vss rppd l=5u w=0.5u"
+
+
+def test_joint_capacitance_shared_by_resistance():
+    capacitors = {tuple(line.split()[1:3]): float(line.split()[3]) for line in join_series(CHAIN)
+                  if line.startswith("C")}
+    # j2 lies 20 um of 40 um along the chain from t
+    assert capacitors[("t", "vss")] == pytest.approx(2e-15)
+    assert capacitors[("e", "vss")] == pytest.approx(2e-15)

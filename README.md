@@ -35,10 +35,13 @@ second range, selected by `range`, switches more load capacitance onto the pins 
 | clk | output | qualified clock, low until released |
 | ready | output | high while clk is released |
 
-hipxo_core is drawn (layout/hipxo_core.tcl, picture in doc/hipxo_core_layout.png). Every bench
-of the macro simulates the core from its extraction, with Magic's fingers merged back into the
-schematic's multi-finger devices. The other blocks are schematics with junction areas and
-estimated wire loads.
+Every block is drawn, each by a Magic script in layout/ on the kit's device generators
+(pictures in doc/hipxo_blocks_layout.png and doc/hipxo_core_layout.png). Every bench of the
+macro simulates the six blocks from their extractions, with Magic's fingers merged back into the
+schematic's multi-finger devices. The nets between the blocks carry estimated wire loads until
+the macro is assembled.
+
+![The drawn blocks, left to right: hipxo_core, hipxo_cload, hipxo_fastbias, hipxo_bias, hipxo_squarer and hipxo_ctrl](doc/hipxo_blocks_layout.png)
 
 ## Crystal
 
@@ -228,8 +231,8 @@ module in the interpreter named by `PYTHON_EXE`, and `signoff`, the sign-off com
 machine. The last line of `signoff run` decides, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
-The main job (Python environment, logic views from source, the core's layout and extraction, the
-whole sign-off of both configurations):
+The main job (Python environment, logic views from source, every block's layout and extraction,
+the whole sign-off of every configuration):
 
     make
 
@@ -240,10 +243,10 @@ The tests, as `.ci/run` calls them:
 | Target | Does |
 |---|---|
 | `make bench BENCH=duty CORNER=ss_cold` | one bench at one corner, while designing |
-| `make layout` | build/gds/hipxo_core.gds from layout/hipxo_core.tcl in Magic |
-| `make extract` | the core's extracted netlist, and its merged copy that the benches read |
-| `make rules` | LU.b and the wide-metal spacing on the core's GDS, in KLayout |
-| `make layout-png` | doc/hipxo_core_layout.png |
+| `make layout` | build/gds/CELL.gds of every block from layout/CELL.tcl in Magic |
+| `make extract` | every block's extracted netlist, and its merged copy that the benches read |
+| `make rules` | LU.b and the wide-metal spacing on every block's GDS, in KLayout |
+| `make layout-png` | doc/hipxo_core_layout.png and doc/hipxo_blocks_layout.png |
 | `make counter` | the counter's testbench and reset test in Icarus |
 | `make flow`, `make flow-report` | the counter through the stock OpenROAD flow in build/flow/, and its slack and violations |
 | `make datasheet DATASHEET_RUN="CI of COMMIT"` | doc/characteristics.rst and the datasheet's plots, from the last sign-off in build/signoff/ |
@@ -274,14 +277,14 @@ pending list says so.
 |---|---|
 | cells/ | one hand-written subcircuit per block, and the top `hipxo.sp` |
 | rtl/ | `hipxo_qual.sv`, the qualification counter |
-| layout/ | `hipxo_core.tcl`, the core drawn with the kit's device generators in Magic |
+| layout/ | one Magic script per block, drawn with the kit's device generators, and `draw.tcl`, the primitives that they share |
 | benches/ | ngspice decks, the shared macro deck, the crystal model and the logic's views for ngspice |
 | hipxo/ | measurement code read by the benches' post scripts, the oscillator model and its bench |
 | flow/ | the counter's OpenROAD flow settings and constraints |
 | scripts/ | logic views, finger merging, the rule check, the layout picture, the flow report and the datasheet generator |
-| signoff/ | both sign-off configurations, the locked limits and the pending list |
+| signoff/ | the macro's configuration, one for each drawn block, the locked limits and the pending list |
 | crossings/ | the configuration of the crossing runs |
 | runs/ | logs of the runs kept outside CI (mismatch at the corners, pads, C0, long restarts, crossings) |
 | tests/ | pytest tests, their own decks and rule cases in tests/cases/, planted faults in tests/faults/ |
 | mk/ | make rules of the logic, the layout, the rule check, the flow and the datasheet |
-| doc/ | datasheet, design review, design failures, the layout picture and the datasheet's plots |
+| doc/ | datasheet, design review, design failures, the layout pictures and the datasheet's plots |
