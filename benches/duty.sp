@@ -17,11 +17,9 @@
 * samples stopped on a time step too small at clk_raw edges, so chgtol keeps its default.
 .options method=trap reltol=3e-3
 
-* the counter's bridges lower trtol to 1 for the whole circuit. At range 0, trtol 3 takes about
-* 27% less time and moves the duty by 0.12 points at most. At range 1 it stopped two mismatch
-* samples on a time step too small, one at the clock gate's latch, so range 1 keeps trtol 1 (set
-* in the control section, since .options takes no expression).
-.csparam range_duty = {range}
+* the counter's bridges lower trtol to 1 for the whole circuit, and it stays there. trtol 3
+* takes about 27% less time, but stopped mismatch samples on a time step too small at both
+* ranges, at range 0 a sample at tt with every block extracted.
 
 .include settled_kick.sp
 
@@ -39,11 +37,6 @@ venin enin 0 {vdd}
 .tran 200p {t_stop} 0 0.2n
 
 .control
-if range_duty > 0.5
-  option xtrtol=1
-else
-  option xtrtol=3
-end
 save v(clk) v(xi) v(xxtal.e) i(l.xxtal.lm) i(vdd)
 save @n.xdut.xbias.xmp1.nsg13_lv_pmos[ids] @n.xdut.xbias.xmp2.nsg13_lv_pmos[ids]
 save v(xdut.xcload.p1) v(xdut.xcload.p2)

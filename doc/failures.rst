@@ -632,3 +632,11 @@ rneg post stopped on a configuration without the core
    The rneg post read the core's xi-to-xo capacitance whenever the netlist held an extraction,
    and raised when the core was not in it, as in the load capacitors' configuration. It now sums
    that capacitance over the drawn blocks that hold both pins.
+
+Duty mismatch sample stopped with every block extracted
+   In the clean-clone CI of 34711a7, the first with every block extracted, duty_mismatch's tt
+   sample 15 stopped on a time step too small at 0.878 us, at range 0, where the duty deck ran at
+   trtol 3, with no node named. Its deck, copied and rerun by hand while that CI shared the
+   machine, ran to the end at trtol 2 (298 s) and at trtol 1 (418 s). The duty deck now keeps
+   trtol 1 at both ranges, as range 1 did since its two samples stopped the same way, at about
+   30% more time for each run at range 0.

@@ -207,20 +207,21 @@ range 1, because it drives xo as a sine past the rails where the transistors' xo
 "Model's amplitude low at range 1" in doc/failures.rst). Its rows do not depend on it, and the
 drive levels above are the duty bench's.
 
-Five faults are planted, each a patch in tests/faults/ that signoff applies to a copy: the
+Six faults are planted, each a patch in tests/faults/ that signoff applies to a copy: the
 reference's wide NMOS drawn as one unit (caught by rneg), the reference's resistor drawn a
 decade long (caught by enable_to_clock, where the model reports that the clock is never
 qualified), C1b's switch drawn on xi instead of C1b's bottom plate (caught by rneg_range1, since
 range 1 then holds xi at vss), one stage-2 header finger wired to stage 1's rail in the core's
-layout (caught by the core's LVS), and the counter releasing one edge early (caught by
+layout (caught by the core's LVS), the vss plane of the load capacitors' layout drawn onto C1b's
+bottom plate (caught by their LVS), and the counter releasing one edge early (caught by
 counter_bench). The reset test runs on the RTL and on the synthesised netlist with the kit's
 cell models, whose timing paths Icarus skips, so the gate-level run has no delays.
 
 The pending list holds the stretch row leeson, printed and not met; the CI's CPU time, which is
 over 120 core-minutes; a tool row (the kit's KLayout deck does not flag two wide
 Metal2 to Metal5 lines 0.21 um to 0.24 um apart, so the project's rule script measures that
-spacing on the core); the counting, squarer and grow rows, which run at 50 MHz alone; and the
-blocks still to be drawn and the macro still to be assembled, whose limits are locked.
+spacing on every block); the counting, squarer and grow rows, which run at 50 MHz alone; the
+datasheet's tables, not yet rerun; and the macro still to be assembled, whose limits are locked.
 
 ## Use
 
