@@ -640,3 +640,12 @@ Duty mismatch sample stopped with every block extracted
    machine, ran to the end at trtol 2 (298 s) and at trtol 1 (418 s). The duty deck now keeps
    trtol 1 at both ranges, as range 1 did since its two samples stopped the same way, at about
    30% more time for each run at range 0.
+
+Grow runs stopped with the squarer extracted
+   In the clean-clone CI of 34711a7 both grow runs stopped on a time step too small, at 52.0 us
+   (τ = 13 us) and 82.5 us (τ = 21 us), both at an xi amplitude of about 50 mV, a few
+   microseconds after the squarer's first edges, with no node named. Copies of the τ = 13 us deck
+   rerun by hand stopped the same way with trapezoidal integration (54.8 us) and with the
+   squarer's resistor bodies folded away (60.5 us), ran to the end with the squarer's schematic
+   (1285 s) and ran to the end at reltol 1e-4 (1763 s, first edge at 39.5 mV, no glitch, duty
+   49.86% to 49.87%). The grow deck now runs at reltol 1e-4.
