@@ -37,13 +37,12 @@ xclkflop clkq clkqn clk 0 vbench vbench 0 sg13g2_dfrbp_1
 xwclk clk 0 cparasitic c=50f
 xreadyload readyb ready vbench 0 sg13g2_inv_1
 
-* reltol 1e-4 and a 2 ns step ceiling. At reltol 1e-3 the run stopped on a time step too small
+* reltol 3e-4 and a 2 ns step ceiling. At reltol 1e-3 the run stopped on a time step too small
 * in a switching of the squarer's hysteresis loop once the counting had begun, and a 5 ns
-* ceiling also stopped on a time step too small. With the squarer's extraction both runs also
-* stopped at 3e-4, a few us after the first edges. The counter's bridges make ngspice lower
-* trtol from 7 to 1, and the run needs it: with xtrtol=7, or with chgtol 1e-13, it stopped the
-* same way, and at trtol 7 the first clk_raw edge came 0.7 us later.
-.options reltol=1e-4
+* ceiling also stopped on a time step too small. The counter's bridges make ngspice lower trtol
+* from 7 to 1, and the run needs it: with xtrtol=7, or with chgtol 1e-13, it stopped the same
+* way, and at trtol 7 the first clk_raw edge came 0.7 us later.
+.options reltol=3e-4
 
 * 3.8 tau brings xi to about 36 mv, past the squarer's threshold, and 24 us more would hold 1027
 * counted edges and 50 clk periods. The run stops 1.1 us after ready rises, once the 50 periods

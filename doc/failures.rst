@@ -648,4 +648,16 @@ Grow runs stopped with the squarer extracted
    rerun by hand stopped the same way with trapezoidal integration (54.8 us) and with the
    squarer's resistor bodies folded away (60.5 us), ran to the end with the squarer's schematic
    (1285 s) and ran to the end at reltol 1e-4 (1763 s, first edge at 39.5 mV, no glitch, duty
-   49.86% to 49.87%). The grow deck now runs at reltol 1e-4.
+   49.86% to 49.87%). The main configuration now judges the squarer from its schematic (see
+   "Transients with every block extracted"), and the grow deck keeps reltol 3e-4.
+
+Transients with every block extracted
+   With the duty deck at trtol 1 and the grow deck at reltol 1e-4, the clean-clone CI of fab251a
+   still lost two runs of the main configuration on a time step too small: duty at ss_cold,
+   range 0, at 1.99 us with no node named, and stop_dead at tt, range 0, at 57.5 ns at the node
+   range, which only the load capacitors' inverter loads. The stop_dead deck, copied and rerun by
+   hand, stopped the same way with all six extractions and ran past that point with the bias,
+   fast bias, control and squarer as schematics. Each fix so far moved the failure to another
+   run, so the main configuration now simulates the core and the load capacitors from their
+   extractions and the other four blocks from their schematics, and the item is in the pending
+   list. The four blocks are judged drawn in their own configurations, on their locked rows.

@@ -35,12 +35,15 @@ MERGED := $(LAYOUT_CELLS:%=build/extracted/%_merged.spice)
 extract: $(MERGED)
 
 # A configuration that simulates the merged file names it in [vars] merged, which is emptied
-# here, since signoff refuses a configuration whose extraction is not there yet. The resistor
-# bodies, nets that only capacitors reach, slow the transients and are folded away, except in
-# the squarer, whose folded extraction would hold under half of Magic's capacitance (78.3 fF of
-# 158.3 fF), which signoff refuses.
-FOLD_CELLS := $(filter-out hipxo_squarer,$(LAYOUT_CELLS))
+# here, since signoff refuses a configuration whose extraction is not there yet. Resistor
+# segments in series are joined and resistor bodies, nets that only capacitors reach, are
+# folded away, since both made the transients several times dearer. The squarer keeps its
+# bodies, because its folded extraction would hold under half of Magic's capacitance (78.3 fF
+# of 158.3 fF), which signoff refuses. The core's extraction stays as the main configuration
+# has simulated it since the core was drawn.
+REDUCED_CELLS := $(filter-out hipxo_core,$(LAYOUT_CELLS))
+FOLD_CELLS := $(filter-out hipxo_squarer,$(REDUCED_CELLS))
 build/extracted/%_merged.spice: build/gds/%.gds cells/%.sp signoff/%.toml scripts/merge_fingers.py
 	signoff extract $$(grep -q '^merged = ' signoff/$*.toml && echo -D merged=) signoff/$*.toml $*
 	PYTHONPATH=. $(PYTHON) scripts/merge_fingers.py build/extracted/$*.spice $@ cells/$*.sp \
-	  $(if $(filter $*,$(FOLD_CELLS)),--fold)
+	  $(if $(filter $*,$(FOLD_CELLS)),--fold) $(if $(filter $*,$(REDUCED_CELLS)),--join)

@@ -18,13 +18,13 @@ transform, which leaves the capacitance between the remaining nets as it was at 
 frequency. The transform writes a capacitor between every pair of a folded net's neighbours,
 and the capacitors under 1 aF are then dropped, 0.05 fF in all in the load capacitors.
 
-A resistor drawn as segments in series is one resistor of the summed length, as LVS merges it,
-since each segment's instance of the kit's resistor model adds nodes of its own, and the
-extracted blocks' 190 segments made every equation of the transients about 80% dearer. Each
+With --join a resistor drawn as segments in series is one resistor of the summed length, as LVS
+merges it, since each segment's instance of the kit's resistor model adds nodes of its own, and
+the extracted blocks' 190 segments made every equation of the transients about 80% dearer. Each
 inner joint's capacitors are shared between the two ends in proportion to the resistance on
 either side. The inner contacts' resistance is lost, 0.5% of a 40-segment rhigh.
 
-    python scripts/merge_fingers.py build/extracted/hipxo_cload.spice build/extracted/hipxo_cload_merged.spice cells/hipxo_cload.sp --fold
+    python scripts/merge_fingers.py build/extracted/hipxo_cload.spice build/extracted/hipxo_cload_merged.spice cells/hipxo_cload.sp --fold --join
 """
 
 import re
@@ -277,8 +277,8 @@ def join_series(lines):
 
 
 def main(argv):
-    fold = "--fold" in argv[1:]
-    argv = [word for word in argv if word != "--fold"]
+    fold, join = "--fold" in argv[1:], "--join" in argv[1:]
+    argv = [word for word in argv if word not in ("--fold", "--join")]
     if len(argv) not in (3, 4):
         print(__doc__.strip().splitlines()[-1], file=sys.stderr)
         return 2
@@ -289,7 +289,8 @@ def main(argv):
     merged = merge(lines)
     if fold:
         merged = fold_floating(merged)
-    merged = join_series(merged)
+    if join:
+        merged = join_series(merged)
     cell = next(line.split()[1] for line in lines if line.lower().startswith(".subckt"))
     if len(argv) == 4:
         body, _ = subcircuit(argv[3], cell)

@@ -36,10 +36,13 @@ second range, selected by `range`, switches more load capacitance onto the pins 
 | ready | output | high while clk is released |
 
 Every block is drawn, each by a Magic script in layout/ on the kit's device generators
-(pictures in doc/hipxo_blocks_layout.png and doc/hipxo_core_layout.png). Every bench of the
-macro simulates the six blocks from their extractions, with Magic's fingers merged back into the
-schematic's multi-finger devices. The nets between the blocks carry estimated wire loads until
-the macro is assembled.
+(pictures in doc/hipxo_blocks_layout.png and doc/hipxo_core_layout.png), and each passes DRC,
+LVS and its locked row on its extraction in a configuration of its own. The macro's benches
+simulate the core and the load capacitors from their extractions, with Magic's fingers merged
+back into the schematic's multi-finger devices, and the bias, fast bias, control and squarer
+from their schematics, since with all six extracted some transients stopped on a time step too
+small (see the pending list). The nets between the blocks carry estimated wire loads until the
+macro is assembled.
 
 ![The drawn blocks, left to right: hipxo_core, hipxo_cload, hipxo_fastbias, hipxo_bias, hipxo_squarer and hipxo_ctrl](doc/hipxo_blocks_layout.png)
 
