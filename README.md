@@ -146,6 +146,36 @@ The rows of range 1 are the project's own, with the specification's limits at 25
 The drawn core passes DRC with zero errors and LVS with a match in the same run. The project's
 own measure of LU.b and the wide-metal spacing (`make rules`) found no violation.
 
+Each drawn block has a configuration of its own (signoff/CELL.toml), which runs DRC, LVS and the
+block's locked row on its extraction at the five corners, with the other blocks as schematics.
+The extracted figures below are from the clean-clone CI of 1734070; the schematic figures beside
+them are the worst corners of the CI of 123d277, in which only the core was drawn.
+
+| Block | Area | Wiring, as simulated | Row | Limit | Schematic, worst | Extracted, tt | Extracted, worst |
+|---|---|---|---|---|---|---|---|
+| hipxo_core | 2,978 µm² | 495.7 fF | rneg, per finger | ≤ −400 Ω | (drawn) −1046 Ω (ff_cold) | −1329 Ω | −1043 Ω (ff_cold) |
+| hipxo_bias | 2,387 µm² | 124.8 fF | bias_start | ≤ 5% | 1.36% (tt) | 1.45% | 1.67% (ss_cold) |
+| hipxo_fastbias | 1,586 µm² | 177.4 fF | wake | ≤ 5% | 0.24% (ss_cold) | 0.13% | 0.24% (ss_cold) |
+| hipxo_ctrl | 5,443 µm² | 170.4 fF | wake | ≤ 5% | 0.24% (ss_cold) | 0.13% | 0.25% (ss_cold) |
+| hipxo_squarer | 1,382 µm² | 157.9 fF | squarer_start | ≤ 2 us | 1.819 us (ss_hot) | 1.818 us | 1.821 us (ss_hot) |
+| hipxo_cload | 44,392 µm² | 501.7 fF | rneg | ≤ −400 Ω | −992 Ω (ff_cold) | −1269 Ω | −1034 Ω (ff_cold) |
+
+Every block passed DRC with zero errors, LVS with a match and `make rules` with no violation,
+and each configuration ended in SIGNOFF PASS. The wiring is that of the netlist the benches
+simulate, with the resistor bodies folded away; Magic's own extraction holds 127.3 fF, 183.0 fF,
+296.5 fF and 823.6 fF for the bias, fast bias, control and load capacitors.
+
+With all six blocks extracted in the main configuration (clean-clone CI of 34711a7, stopped
+after its first benches), the rows that ran were met: rneg −996 Ω at ff_cold (−992 Ω with
+schematic blocks), wake 0.26% at ss_cold (0.24%), bias_start 1.33% at tt (1.36%),
+squarer_start 1.821 us at ss_hot (1.819 us), the restart rows at most 3.06% (4.15%), and duty from
+49.14% to 50.73% over 24 of its 25 runs at range 0 (49.15% to 50.45%). The xi-to-xo capacitance
+of the drawn blocks is 6.5 fF (0.0011 fF for the core alone), 5.9 fF of it in the load
+capacitors. Some transients stopped on a time step too small there and in the next CI (see
+"Transients with every block extracted" in doc/failures.rst), so the main configuration now
+simulates the core and the load capacitors from their extractions and the other four blocks from
+their schematics.
+
 restart_range1 has the thinnest margin of the rows: at ff_hot, range 1, xi's mean 2 us after a
 10 ns stop is 4.15% from its operating point, against 5%. After fb ends, xi drifts through RB,
 at about 9 mV/us, toward its mean in oscillation, which the amplifier's large swing sets away
@@ -224,7 +254,9 @@ The pending list holds the stretch row leeson, printed and not met; the CI's CPU
 over 120 core-minutes; a tool row (the kit's KLayout deck does not flag two wide
 Metal2 to Metal5 lines 0.21 um to 0.24 um apart, so the project's rule script measures that
 spacing on every block); the counting, squarer and grow rows, which run at 50 MHz alone; the
-datasheet's tables, not yet rerun; and the macro still to be assembled, whose limits are locked.
+datasheet's tables, not yet rerun; the bias, fast bias, control and squarer, which the macro's
+benches simulate from their schematics since some transients stopped with all six extracted;
+and the macro still to be assembled, whose limits are locked.
 
 ## Use
 
