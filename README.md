@@ -162,8 +162,9 @@ them are the worst corners of the CI of 123d277, in which only the core was draw
 
 Every block passed DRC with zero errors, LVS with a match and `make rules` with no violation,
 and each configuration ended in SIGNOFF PASS. The wiring is that of the netlist the benches
-simulate, with the resistor bodies folded away; Magic's own extraction holds 127.3 fF, 183.0 fF,
-296.5 fF and 823.6 fF for the bias, fast bias, control and load capacitors.
+simulate, with the resistor bodies folded away; Magic's own extraction (build/extracted/CELL.spice
+of `make extract` on the tree of 1734070, its capacitors summed by a scratch script) holds
+127.3 fF, 183.0 fF, 296.5 fF and 823.6 fF for the bias, fast bias, control and load capacitors.
 
 With all six blocks extracted in the main configuration (clean-clone CI of 34711a7, stopped
 after its first benches), the rows that ran were met: rneg −996 Ω at ff_cold (−992 Ω with
