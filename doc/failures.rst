@@ -670,3 +670,21 @@ Load capacitor fault missed on their extraction
    in the layout script too (the switch's drain rail run on to a via stack up to the top plate
    xi), and the fault's build remakes the extraction. Its LVS matches, and signoff sim of the
    rneg bench at tt on a patched copy gave +150 Ohm at range 1 against at most -400.
+
+Numeric settings tried with every block extracted
+   Copies of the main configuration's decks from the clean-clone CI of 1734070, with the four
+   schematic blocks swapped for their extractions, were rerun by hand with one setting changed at
+   a time. With cshunt=1e-18 (1 aF from every node to ground) stop_dead stopped at tt and ff_hot,
+   range 0, and the grow run of τ = 13 us at 53.0 us. With vntol=1e-5 all four stop_dead runs
+   ran, and 14 of the first 15 duty runs, but duty at ss_cold, range 1 stopped at 3.65 us and the
+   grow run of τ = 21 us at 85.2 us, both with no node named. With vntol=1e-5 and the squarer from
+   its schematic, stop_dead at ff_hot, range 0 stopped at 27.0 ns. There, in a copy that saved
+   every node, the squarer's hysteresis loop switches inside one 500 ps step (z falls 0.45 V and y
+   rises 0.37 V) while the kick drives the crystal; the run stopped at the same time point with
+   the klu solver, with pivrel 1e-2 and with the bench's range and en buffers replaced by sources,
+   where the node named moved from the range buffer to fb, so the node that ngspice names is only
+   the first one that did not converge. Gear integration ran the stop_dead and duty copies that
+   were tried to the end, but it damps the crystal (16 Ohm added to rm at 0.1 ns, the duty deck's
+   own note) and took 36% longer in the duty copy at ss_cold, range 0 (822 s against 603 s),
+   so it was not taken. The main configuration keeps the bias, fast bias, control and squarer
+   from their schematics (pending list).

@@ -172,10 +172,12 @@ schematic blocks), wake 0.26% at ss_cold (0.24%), bias_start 1.33% at tt (1.36%)
 squarer_start 1.821 us at ss_hot (1.819 us), the restart rows at most 3.06% (4.15%), and duty from
 49.14% to 50.73% over 24 of its 25 runs at range 0 (49.15% to 50.45%). The xi-to-xo capacitance
 of the drawn blocks is 6.5 fF (0.0011 fF for the core alone), 5.9 fF of it in the load
-capacitors. Some transients stopped on a time step too small there and in the next CI (see
-"Transients with every block extracted" in doc/failures.rst), so the main configuration now
-simulates the core and the load capacitors from their extractions and the other four blocks from
-their schematics.
+capacitors. Some transients stopped on a time step too small there and in the next CI, and
+copies of the decks rerun by hand with all six extracted stopped in other runs under each
+numeric setting tried since (cshunt, vntol, the squarer alone from its schematic; see
+"Transients with every block extracted" and "Numeric settings tried with every block extracted"
+in the design failures), so the main configuration simulates the core and the load capacitors
+from their extractions and the other four blocks from their schematics.
 
 restart_range1 has the thinnest margin of the rows: at ff_hot, range 1, xi's mean 2 us after a
 10 ns stop is 4.15% from its operating point, against 5%. After fb ends, xi drifts through RB,
