@@ -663,13 +663,14 @@ Transients with every block extracted
    list. The four blocks are judged drawn in their own configurations, on their locked rows.
 
 Load capacitor fault missed on their extraction
-   The clean-clone CI of ef79f27 failed on the faults check alone: the cload_switch_on_pin fault
+   The project's CI of ef79f27 failed on the faults check alone: the cload_switch_on_pin fault
    patched only the load capacitors' schematic, while the main configuration now simulates their
    extraction, so every rneg run at range 1 refused the unpatched extraction as not one of the
    patched cell, gave no value, and the fault was not caught. The patch now plants the same slip
    in the layout script too (the switch's drain rail run on to a via stack up to the top plate
    xi), and the fault's build remakes the extraction. Its LVS matches, and signoff sim of the
-   rneg bench at tt on a patched copy gave +150 Ohm at range 1 against at most -400.
+   rneg bench at tt on a patched copy gave +150 Ohm at range 1 against at most -400, and the
+   clean-clone CI of f042a0a caught all four faults of the main configuration.
 
 Numeric settings tried with every block extracted
    Copies of the main configuration's decks from the clean-clone CI of 1734070, with the four

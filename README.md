@@ -143,6 +143,17 @@ The rows of range 1 are the project's own, with the specification's limits at 25
 | enable_to_clock_range1 (model) | ≤ 1000 us | 237.6 us | 323.4 us (ff_cold) |
 | leeson at range 1 (model, an estimate, printed) | | −88.4 dBc/Hz | −86.1 dBc/Hz (ff_hot) |
 
+The clean-clone CI of f042a0a (2026-12-26), with the core and the load capacitors simulated from
+their extractions and the other four blocks from their schematics, met every row, caught its four
+faults and ended in SIGNOFF PASS for the main configuration and for each block's: rneg −992 Ω
+and parasitic −13.2 dB at ff_cold, duty 49.42% (ff_cold) to 50.57% (ss_cold) at range 0 and
+48.68% to 49.23% at range 1, duty_mismatch 49.26% to 50.04%, clock 49.990 MHz (ss_cold), power
+1.29 mW, wake 0.24%, bias_start 1.35%, power_down 0.75 uA (ff_hot), squarer_start 1.819 us, the
+grow rows' first edge at 35.3 mV with no glitch and duty 49.68% to 50.90%, restart 2.19%,
+restart_long 2.84%, restart_range1 4.15%, power_down_dead_crystal 0.74 uA and rneg_range1
+−1062 Ω, all at their worst corners. It took 76 minutes and 423.5 ngspice core-minutes (ci_cpu_time in
+the pending list).
+
 The drawn core passes DRC with zero errors and LVS with a match in the same run. The project's
 own measure of LU.b and the wide-metal spacing (`make rules`) found no violation.
 
